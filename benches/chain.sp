@@ -1,0 +1,111 @@
+algflip chain: 30 hits through the whole channel
+.include strip.spice
+.include ../circuits/channel.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param qe=1.602176634e-19 tfirst=4u period=2u
+.param ilarge={2200*qe/10n} ismall={1100*qe/10n}
+.param tclk={1/39.5meg}
+
+* supplies through bond wires
+Vvdd vdd_board 0 {vdd}
+Rvdd_board vdd_board vdd_pin 0.2
+Cvdd_pin vdd_pin 0 100n
+Lvdd vdd_pin vdd_bond 1n
+Rvdd vdd_bond vdd 0.5
+Vdvdd dvdd_board 0 {dvdd}
+Rdvdd_board dvdd_board dvdd_pin 0.2
+Cdvdd_pin dvdd_pin 0 100n
+Ldvdd dvdd_pin dvdd_bond 1n
+Rdvdd dvdd_bond dvdd 0.5
+
+* strip, 20 large then 10 small hits
+xstrip in 0 strip
+Ilarge 0 in pulse(0 {ilarge} {tfirst} 1n 1n 9n {period} 20)
+Ismall 0 in pulse(0 {ismall} {tfirst+20*period} 1n 1n 9n {period} 10)
+
+* clock, 39.5 MHz so that the hits sweep every clock phase
+Vclk clk_src 0 pulse(0 {dvdd} 7n 1n 1n {tclk/2-1n} {tclk})
+Rclk clk_src clk 50
+* no reset: the sequencer starts idle
+Vrst rst_src 0 {dvdd}
+Rrst rst_src rst_n 1k
+
+* channel
+xdut in out vref vth hit clk rst_n vdd dvdd 0 channel
+
+* threshold DAC, vref - 27.5 mV
+Evth vth_ref 0 vref 0 1
+Vthoff vth_dac vth_ref dc -27.5m
+Rth vth_dac vth 10k
+Cth vth 0 0.2p
+
+* loads
+Cload out 0 0.5p
+Chit hit 0 20f
+
+.control
+save v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) v(xdut.xcore.sink_g) i(vvdd) i(vdvdd)
+tran 1n 64u 0 2n
+let thr = 0.5*v(dvdd)[0]
+
+* measure the baseline before the train
+meas tran base avg v(out) from=2u to=3.9u
+meas tran shp_base avg v(xdut.xcore.shp_out) from=2u to=3.9u
+meas tran sink_before avg v(xdut.xcore.sink_g) from=2u to=3.9u
+
+* measure each hit
+let k = 0
+let first = 0
+let last20 = 0
+while k < 30
+  let t0 = 4e-6 + k*2e-6
+  let t1 = t0 + 1.7e-6
+  let tn = t0 + 2e-6
+  meas tran pk_out min v(out) from=$&t0 to=$&t1
+  meas tran pk_shp min v(xdut.xcore.shp_out) from=$&t0 to=$&t1
+  meas tran tdet when v(xdut.disc)=$&thr rise=1 td=$&t0
+  meas tran tclamp_on when v(xdut.xcore.clamp)=$&thr rise=1 td=$&t0
+  meas tran tclamp_off when v(xdut.xcore.clamp)=$&thr fall=1 td=$&tclamp_on
+  meas tran clamp_hi max v(out) from=$&tclamp_on to=$&tclamp_off
+  meas tran clamp_lo min v(out) from=$&tclamp_on to=$&tclamp_off
+  let p_out = (base - pk_out)*1e3
+  let p_shp = (shp_base - pk_shp)*1e3
+  let delay = (tdet - t0)*1e9
+  let release = (tclamp_off - tn)*1e9
+  let dev = max(abs(clamp_hi - base), abs(clamp_lo - base))*1e3
+  echo "hit $&k peak_out_mv $&p_out peak_shp_mv $&p_shp detect_ns $&delay release_vs_next_ns $&release clamp_dev_mv $&dev"
+  if k = 0
+    let first = p_out
+  end
+  if k = 19
+    let last20 = p_out
+  end
+  let k = k + 1
+end
+meas tran sink_after avg v(xdut.xcore.sink_g) from=63u to=64u
+echo "sink gate before $&sink_before V, after $&sink_after V"
+
+* count the hit pulses
+linearize v(hit)
+let above = v(hit) gt thr
+let count = 0
+let k = 1
+let n = length(above)
+while k < n
+  if above[k] > above[k-1]
+    let count = count + 1
+  end
+  let k = k + 1
+end
+setplot tran1
+
+* power over the train
+meas tran ivdd avg i(vvdd) from=4u to=64u
+meas tran idvdd avg i(vdvdd) from=4u to=64u
+let power_mw = -(ivdd*v(vdd_board)[0] + idvdd*v(dvdd_board)[0])*1e3
+let peak_change_pct = abs(last20 - first)/first*100
+let hits = count
+print hits peak_change_pct power_mw
+.endc
+.end

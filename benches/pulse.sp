@@ -1,0 +1,57 @@
+algflip pulse: one hit and noise
+.include strip.spice
+.include ../circuits/channel.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param qe=1.602176634e-19 electrons=2200 thit=2u
+.param ihit={electrons*qe/10n}
+
+* supplies
+Vvdd vdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+
+* strip and hit
+xstrip in 0 strip
+Ihit 0 in dc 0 ac 1 pulse(0 {ihit} {thit} 1n 1n 9n 1)
+
+* channel, control lines static
+xdut in out vref vth disc ctl_p1 ctl_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd 0 channel_core
+Vp1 p1_src 0 {dvdd}
+Rp1 p1_src ctl_p1 1k
+Vp2 p2_src 0 0
+Rp2 p2_src ctl_p2 1k
+Vclamp clamp_src 0 0
+Rclamp clamp_src ctl_clamp 1k
+Vhold hold_src 0 0
+Rhold hold_src ctl_hold 1k
+Vservo servo_src 0 0
+Rservo servo_src ctl_servo_hold 1k
+
+* threshold DAC, vref - 27.5 mV
+Evth vth_ref 0 vref 0 1
+Vthoff vth_dac vth_ref dc -27.5m
+Rth vth_dac vth 10k
+Cth vth 0 0.2p
+
+* peak detector load
+Cload out 0 0.5p
+
+.control
+* measure the pulse
+tran 2n 6u
+meas tran base avg v(out) from=1u to=1.99u
+meas tran low min v(out) from=2u to=5u
+meas tran tlow min_at v(out) from=2u to=5u
+let peak_mv = (base - low)*1e3
+let peaking_us = (tlow - 2e-6)*1e6
+let gain_uv_per_e = peak_mv*1e3/2200
+print peak_mv peaking_us gain_uv_per_e
+
+* estimate the noise
+noise v(out) Ihit dec 20 10 1g 1
+setplot noise2
+let enc_e = onoise_total/(peak_mv*1e-3/2200)
+print onoise_total enc_e
+print all
+.endc
+.end

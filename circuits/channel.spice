@@ -1,0 +1,49 @@
+* algflip channel
+
+* Analog core with its line drivers
+* The ctl_* nets are the sequencer's side of the kit cells; disc is the buffered discriminator.
+.subckt channel_core in out vref vth disc ctl_flip_p1 ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd vss
+
+* bias
+xbias vdd vss ib_csa ib_servo ib_shaper ib_blr ib_disc bias
+
+* charge amplifier and servo
+xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf ib_csa vdd vss csa_core
+xservo in csa_out sink_g servo_hold servo_hold_b vref vrf ib_servo vdd vss csa_servo
+
+* shaping
+xpzc csa_out sh_in vrf vdd vss pzc
+xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd vss shaper
+xblr shp_out out hold hold_b vref ib_blr vdd vss blr
+xdisc out vth disc_o ib_disc vdd vss disc
+
+* control line drivers on dvdd
+xflip1 flip_p1 ctl_flip_p1 dvdd vss sg13g2_buf_2
+xflip1b flip_p1_b ctl_flip_p1 dvdd vss sg13g2_inv_2
+xflip2 flip_p2 ctl_flip_p2 dvdd vss sg13g2_buf_2
+xflip2b flip_p2_b ctl_flip_p2 dvdd vss sg13g2_inv_2
+xclamp clamp ctl_clamp dvdd vss sg13g2_buf_2
+xclampb clamp_b ctl_clamp dvdd vss sg13g2_inv_2
+xhold hold ctl_hold dvdd vss sg13g2_buf_1
+xholdb hold_b ctl_hold dvdd vss sg13g2_inv_1
+xservohold servo_hold ctl_servo_hold dvdd vss sg13g2_buf_1
+xservoholdb servo_hold_b ctl_servo_hold dvdd vss sg13g2_inv_1
+
+* discriminator buffer on dvdd
+xdiscbuf disc disc_o dvdd vss sg13g2_buf_1
+
+* estimated wire loads
+Cw_in in vss 25f
+Cw_csa_out csa_out vss 15f
+Cw_sh_in sh_in vss 10f
+Cw_shp_out shp_out vss 15f
+Cw_vref vref vss 40f
+Cw_flip_p1 flip_p1 vss 12f
+Cw_flip_p1_b flip_p1_b vss 12f
+Cw_flip_p2 flip_p2 vss 12f
+Cw_flip_p2_b flip_p2_b vss 12f
+Cw_clamp clamp vss 15f
+Cw_clamp_b clamp_b vss 15f
+Cw_hold hold vss 10f
+Cw_hold_b hold_b vss 10f
+.ends channel_core
