@@ -1,0 +1,48 @@
+* Base-line restorer
+
+.subckt blr shp_out out hold hold_b vbl ib_blr vdd vss
+
+* coupling capacitor, ten times the 0.5 pF load
+XCc shp_out out cap_cmim w=60.5u l=60.5u
+
+* bias reference
+XMdiode ib_blr ib_blr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
+
+* 0.5 uA into the PMOS reference
+XMfeed trickle ib_blr vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+XMtrickle trickle trickle vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+
+* 2 nA from a PMOS ratio of 1:250
+XMsource nano trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMnano nano nano vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMtail steer nano vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* steer the tail to the pair or to vdd
+XMenable_hold  series hold_b steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMenable_quiet tail   quiet  series vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMdump_hold    vdd    hold   steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMdump_busy    vdd    busy   steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
+* transconductor, out pulled towards vbl
+XMota_vbl mirror vbl tail vss sg13_lv_nmos w=4u l=16u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XMota_out out    out tail vss sg13_lv_nmos w=4u l=16u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XMota_diode  mirror mirror vdd vdd sg13_lv_pmos w=2u l=60u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XMota_mirror out    mirror vdd vdd sg13_lv_pmos w=2u l=60u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+
+* pulse sensor, 4 mV from the width ratio 9:8 in weak inversion
+XMsense_tail common ib_blr vss vss sg13_lv_nmos w=0.8u l=2u ng=1 as=0.27p ad=0.27p ps=2.3u pd=2.3u
+XMsense_vbl load  vbl common vss sg13_lv_nmos w=8u l=2u ng=2 as=1.6p ad=1.2p ps=12u pd=8u
+XMsense_out sense out common vss sg13_lv_nmos w=8.6u l=2u ng=2 as=1.8p ad=1.3p ps=12.3u pd=8.6u
+XMsense_diode  load  load vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XMsense_mirror sense load vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+
+* gain stage, high while out is near vbl
+XMgain_p flag sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMgain_n flag ib_blr vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+
+* logic levels
+XMbusy_n busy flag vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMbusy_p busy flag vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMquiet_n quiet busy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMquiet_p quiet busy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+.ends blr
