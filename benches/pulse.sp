@@ -15,9 +15,9 @@ xstrip in 0 strip
 Ihit 0 in dc 0 ac 1 pulse(0 {ihit} {thit} 1n 1n 9n 1)
 
 * channel, control lines static
-xdut in out vref vth disc ctl_p1 ctl_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd 0 channel_core
-Vp1 p1_src 0 {dvdd}
-Rp1 p1_src ctl_p1 1k
+xdut in out vref vth disc ctl_p1_b ctl_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd 0 channel_core
+Vp1 p1_src 0 0
+Rp1 p1_src ctl_p1_b 1k
 Vp2 p2_src 0 0
 Rp2 p2_src ctl_p2 1k
 Vclamp clamp_src 0 0
@@ -50,7 +50,7 @@ print peak_mv peaking_us gain_uv_per_e
 * estimate the noise
 noise v(out) Ihit dec 20 10 1g 1
 setplot noise2
-let enc_e = onoise_total/(peak_mv*1e-3/2200)
+let enc_e = onoise_total/(tran1.peak_mv*1e-3/2200)
 print onoise_total enc_e
 print all
 .endc

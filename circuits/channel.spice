@@ -1,8 +1,8 @@
 * algflip channel
 
 * Analog core with its line drivers
-* The ctl_* nets are the sequencer's side of the kit cells; disc is the buffered discriminator.
-.subckt channel_core in out vref vth disc ctl_flip_p1 ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd vss
+* The ctl_* nets are the sequencer's side of the kit cells, all low in the idle state with phase p1 on.
+.subckt channel_core in out vref vth disc ctl_flip_p1_b ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd vss
 
 * bias
 xbias vdd vss ib_csa ib_servo ib_shaper ib_blr ib_disc bias
@@ -18,8 +18,8 @@ xblr shp_out out hold hold_b vref ib_blr vdd vss blr
 xdisc out vth disc_o ib_disc vdd vss disc
 
 * control line drivers on dvdd
-xflip1 flip_p1 ctl_flip_p1 dvdd vss sg13g2_buf_2
-xflip1b flip_p1_b ctl_flip_p1 dvdd vss sg13g2_inv_2
+xflip1 flip_p1 ctl_flip_p1_b dvdd vss sg13g2_inv_2
+xflip1b flip_p1_b ctl_flip_p1_b dvdd vss sg13g2_buf_2
 xflip2 flip_p2 ctl_flip_p2 dvdd vss sg13g2_buf_2
 xflip2b flip_p2_b ctl_flip_p2 dvdd vss sg13g2_inv_2
 xclamp clamp ctl_clamp dvdd vss sg13g2_buf_2
@@ -47,3 +47,25 @@ Cw_clamp_b clamp_b vss 15f
 Cw_hold hold vss 10f
 Cw_hold_b hold_b vss 10f
 .ends channel_core
+
+* Bridges and sequencer model
+.model channel_to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=0.2n fall_delay=0.2n
+.model channel_to_lines dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd/2} t_rise=0.2n t_fall=0.2n
+.model channel_sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+
+* Whole channel with its sequencer
+.subckt channel in out vref vth hit clk rst_n vdd dvdd vss
+xcore in out vref vth disc ctl_flip_p1_b ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd vss channel_core
+
+* input buffers on dvdd
+xclkbuf clk_buf clk dvdd vss sg13g2_buf_1
+xrstbuf rst_buf rst_n dvdd vss sg13g2_buf_1
+
+* sequencer, co-simulated in Icarus
+Ain [clk_buf rst_buf disc] [d_clk d_rst_n d_disc] channel_to_logic
+Aseq [d_clk d_rst_n d_disc] [d_hold d_clamp d_flip_p1_b d_flip_p2 d_servo_hold d_hit] channel_sequencer
+Aout [d_hold d_clamp d_flip_p1_b d_flip_p2 d_servo_hold d_hit] [ctl_hold ctl_clamp ctl_flip_p1_b ctl_flip_p2 ctl_servo_hold ctl_hit] channel_to_lines
+
+* hit output buffer
+xhitbuf hit ctl_hit dvdd vss sg13g2_buf_2
+.ends channel
