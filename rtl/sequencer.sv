@@ -32,10 +32,11 @@ module sequencer #(
   logic                  detect, servo_expired;
 
   // Synchronise disc
+  // Both stages reset high, so a disc already high at reset release is not a hit.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      disc_meta <= 1'b0;
-      disc_sync <= 1'b0;
+      disc_meta <= 1'b1;
+      disc_sync <= 1'b1;
     end else begin
       disc_meta <= disc;
       disc_sync <= disc_meta;
@@ -50,7 +51,7 @@ module sequencer #(
   // Step the hit sequence
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      mode         <= ARMED;
+      mode         <= DISARMED;
       count        <= '0;
       servo_count  <= '0;
       phase_p2     <= 1'b0;

@@ -277,6 +277,20 @@ module sequencer_tb;
     repeat (3) @(negedge clk);
     follow_hit("first hit after reset", $realtime + 14.0, 12, -1, -1);
 
+    // Hold disc high across reset release
+    $display("Disc high across reset");
+    repeat (50) @(negedge clk);
+    #2 rst_n = 1'b0;
+    #5 disc = 1'b1;
+    repeat (3) @(negedge clk);
+    #1.7 rst_n = 1'b1;
+    phase_p2 = 1'b0;
+    #0.5 check("disc high at release: idle with p1 on", idle_levels(1'b0));
+    expect_quiet("disc high at release", 20);
+    #3 disc = 1'b0;
+    repeat (4) @(negedge clk);
+    follow_hit("first edge after disc fell", $realtime + 7.0, 10, -1, -1);
+
     // Report
     watching = 1'b0;
     check($sformatf("no unknown output after reset (%0d samples)", unknown_samples), unknown_samples == 0);
