@@ -4,12 +4,13 @@
 
 module sequencer_tb;
 
-  localparam int      CLAMP_ON   = 35;
-  localparam int      FLIP_OFF   = 36;
-  localparam int      FLIP_ON    = 37;
-  localparam int      RELEASE    = 47;
-  localparam int      SERVO_WAIT = 800;
-  localparam realtime PERIOD     = 25.0;
+  parameter realtime PERIOD = 25.0;
+
+  localparam int CLAMP_ON   = 35;
+  localparam int FLIP_OFF   = 36;
+  localparam int FLIP_ON    = 37;
+  localparam int RELEASE    = 47;
+  localparam int SERVO_WAIT = 800;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
