@@ -119,7 +119,8 @@ module sequencer #(
     end
 
   // Reset levels come straight from rst_n, so the lines leave reset in the
-  // idle state without waiting for a clock edge.
+  // idle state without waiting for a clock edge. rst_n needs no synchroniser,
+  // since only disc_meta can change in the first cycle after its release.
   assign hold       = hold_q | !rst_n;
   assign clamp      = clamp_q | !rst_n;
   assign flip_p1    = flip_p1_q | !rst_n;
