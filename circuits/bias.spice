@@ -4,37 +4,39 @@
 
 * PMOS mirror, 2.5 uA unit
 * W/L 4 sets VSG to 0.42..0.49 V, so an output stays saturated at 0.35 V below vdd
-* L = 2 um holds each output within 3.5% over its pin range
-XPreference pgate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPmirror ngate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* L = 3 um holds each output within 2.5% over its pin range
+* 36 um2 a unit, since the reference pair's mismatch shifts every output together
+XPreference pgate pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPmirror ngate pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * NMOS pair, 1:4
-* VGS about 0.34 V, near weak inversion, so the current is near n*UT*ln(4)/R
-XNdiode ngate ngate vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNgm1 pgate ngate nsource vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNgm2 pgate ngate nsource vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNgm3 pgate ngate nsource vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNgm4 pgate ngate nsource vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* VGS about 0.3 V, near weak inversion, so the current is near n*UT*ln(4)/R
+* 36 um2 a device for the same reason
+XNdiode ngate ngate vss vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNgm1 pgate ngate nsource vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNgm2 pgate ngate nsource vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNgm3 pgate ngate nsource vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNgm4 pgate ngate nsource vss sg13_lv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * degeneration
 * length trimmed for 2.5 uA at typ
-XRdegeneration nsource vss vss rppd w=0.5u l=65.5u
+XRdegeneration nsource vss vss rppd w=0.5u l=63.2u
 
 * 10 uA to the CSA, four units
-XPcsa1 ib_csa pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPcsa2 ib_csa pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPcsa3 ib_csa pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPcsa4 ib_csa pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPcsa1 ib_csa pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPcsa2 ib_csa pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPcsa3 ib_csa pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPcsa4 ib_csa pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * 5 uA outputs, two units each
-XPservo1 ib_servo pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPservo2 ib_servo pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPshaper1 ib_shaper pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPshaper2 ib_shaper pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPblr1 ib_blr pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPblr2 ib_blr pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPdisc1 ib_disc pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XPdisc2 ib_disc pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XPservo1 ib_servo pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPservo2 ib_servo pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPshaper1 ib_shaper pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPshaper2 ib_shaper pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPblr1 ib_blr pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPblr2 ib_blr pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPdisc1 ib_disc pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XPdisc2 ib_disc pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * start-up
 * the pull-up is a weak always-on PMOS of about 0.2 uA
