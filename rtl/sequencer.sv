@@ -32,10 +32,11 @@ module sequencer #(
   logic                  detect, servo_expired;
 
   // Synchronise disc
+  // Both stages reset high, so a disc already high at reset release is not a hit.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      disc_meta <= 1'b0;
-      disc_sync <= 1'b0;
+      disc_meta <= 1'b1;
+      disc_sync <= 1'b1;
     end else begin
       disc_meta <= disc;
       disc_sync <= disc_meta;
@@ -50,7 +51,7 @@ module sequencer #(
   // Step the hit sequence
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      mode         <= ARMED;
+      mode         <= DISARMED;
       count        <= '0;
       servo_count  <= '0;
       phase_p2     <= 1'b0;
@@ -118,7 +119,8 @@ module sequencer #(
     end
 
   // Reset levels come straight from rst_n, so the lines leave reset in the
-  // idle state without waiting for a clock edge.
+  // idle state without waiting for a clock edge. rst_n needs no synchroniser,
+  // since only disc_meta can change in the first cycle after its release.
   assign hold       = hold_q | !rst_n;
   assign clamp      = clamp_q | !rst_n;
   assign flip_p1    = flip_p1_q | !rst_n;

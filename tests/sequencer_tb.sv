@@ -4,12 +4,13 @@
 
 module sequencer_tb;
 
-  localparam int      CLAMP_ON   = 35;
-  localparam int      FLIP_OFF   = 36;
-  localparam int      FLIP_ON    = 37;
-  localparam int      RELEASE    = 47;
-  localparam int      SERVO_WAIT = 800;
-  localparam realtime PERIOD     = 25.0;
+  parameter realtime PERIOD = 25.0;
+
+  localparam int CLAMP_ON   = 35;
+  localparam int FLIP_OFF   = 36;
+  localparam int FLIP_ON    = 37;
+  localparam int RELEASE    = 47;
+  localparam int SERVO_WAIT = 800;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -276,6 +277,20 @@ module sequencer_tb;
     #0.5 check("idle with p1 on after release", idle_levels(1'b0));
     repeat (3) @(negedge clk);
     follow_hit("first hit after reset", $realtime + 14.0, 12, -1, -1);
+
+    // Hold disc high across reset release
+    $display("Disc high across reset");
+    repeat (50) @(negedge clk);
+    #2 rst_n = 1'b0;
+    #5 disc = 1'b1;
+    repeat (3) @(negedge clk);
+    #1.7 rst_n = 1'b1;
+    phase_p2 = 1'b0;
+    #0.5 check("disc high at release: idle with p1 on", idle_levels(1'b0));
+    expect_quiet("disc high at release", 20);
+    #3 disc = 1'b0;
+    repeat (4) @(negedge clk);
+    follow_hit("first edge after disc fell", $realtime + 7.0, 10, -1, -1);
 
     // Report
     watching = 1'b0;
