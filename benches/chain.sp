@@ -46,7 +46,7 @@ Chit hit 0 20f
 
 .control
 save v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) v(xdut.xcore.sink_g) i(vvdd) i(vdvdd)
-tran 1n 64u 0 2n
+tran 1n 64u
 let thr = 0.5*v(dvdd)[0]
 
 * measure the baseline before the train

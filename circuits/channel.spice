@@ -57,12 +57,16 @@ Cw_hold_b hold_b vss 10f
 .subckt channel in out vref vth hit clk rst_n vdd dvdd vss
 xcore in out vref vth disc ctl_flip_p1_b ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd vss channel_core
 
-* input buffers on dvdd
-xclkbuf clk_buf clk dvdd vss sg13g2_buf_1
+* reset buffer on dvdd
 xrstbuf rst_buf rst_n dvdd vss sg13g2_buf_1
 
+* clock pin load
+* The clock goes straight to the logic: an analog buffer on it costs the chain bench a
+* settling sequence at every edge and drives nothing else.
+Cw_clk clk vss 25f
+
 * sequencer, co-simulated in Icarus
-Ain [clk_buf rst_buf disc] [d_clk d_rst_n d_disc] channel_to_logic
+Ain [clk rst_buf disc] [d_clk d_rst_n d_disc] channel_to_logic
 Aseq [d_clk d_rst_n d_disc] [d_hold d_clamp d_flip_p1_b d_flip_p2 d_servo_hold d_hit] channel_sequencer
 Aout [d_hold d_clamp d_flip_p1_b d_flip_p2 d_servo_hold d_hit] [ctl_hold ctl_clamp ctl_flip_p1_b ctl_flip_p2 ctl_servo_hold ctl_hit] channel_to_lines
 

@@ -4,14 +4,6 @@ Design notes
 Each design failure met while the channel was built is kept here with its cause and its fix. Figures
 name the run that made them.
 
-Shaper order
-------------
-
-The plan's stage 2 was a second-order low-pass after a stage 1 that already has one pole (R1 ∥ C1), which
-makes a CR-RC³ shaper whose peak comes at 3τ, 1.43 µs with τ = 0.475 µs. The specification asks for a
-CR-RC² shaper, and the plan's own peaking times (2τ plus the lag) and its gain of 55 µV/e⁻ (peak factor
-2e⁻² = 0.271) are those of CR-RC². Stage 2 is therefore a first-order inverting low-pass with its pole at τ.
-
 Strip shot-noise resistor
 -------------------------
 
