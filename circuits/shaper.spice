@@ -1,7 +1,7 @@
 * CR-RC2 shaper
 
 * Two-stage Miller amplifier
-.subckt shaper_amplifier minus plus out bias vdd vss
+.subckt shaper_amplifier minus plus out bias boost boost_b vdd vss miller=20u nulling=8u extra=20u
 
 * input pair, NMOS for a low common mode
 XMinp  mirror minus tail vss sg13_lv_nmos w=20u l=2u ng=4 as=4.0p ad=3.0p ps=26u pd=20u
@@ -19,8 +19,13 @@ XMout  out first vdd vdd sg13_lv_pmos w=24u l=1u ng=12 as=4.2p ad=3.8p ps=40u pd
 XMsink out bias  vss vss sg13_lv_nmos w=12u l=2u ng=6 as=2.2p ad=1.8p ps=16u pd=12u
 
 * Miller capacitor with nulling resistor
-XRz first zero vss rppd w=0.5u l=8u
-XCc zero out cap_cmim w=20u l=20u
+XRz first zero vss rppd w=0.5u l={nulling}
+XCc zero out cap_cmim w={miller} l={miller}
+
+* Add Miller capacitance while clamped, when the stage drives the 4 pF at its input in unity feedback.
+XCextra extra out cap_cmim w={extra} l={extra}
+XMextra_n zero boost   extra vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMextra_p zero boost_b extra vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 .ends shaper_amplifier
 
 * Transmission gate
@@ -47,7 +52,7 @@ XR8 n7 b  vss rppd w=0.5u l=215.2u
 XMdiode ib_shaper ib_shaper vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
 * stage 1, CR with charge gain Cpz/C1
-Xamp1 sh_in vbl stage1 ib_shaper vdd vss shaper_amplifier
+Xamp1 sh_in vbl stage1 ib_shaper clamp clamp_b vdd vss shaper_amplifier miller=20u nulling=8u extra=40u
 XR1 stage1 sh_in vss shaper_ladder
 XC1 sh_in stage1 cap_cmim w=18u l=18.4u
 Xclamp1 stage1 sh_in clamp clamp_b vdd vss shaper_switch
@@ -58,7 +63,7 @@ XCa lowpass vss cap_cmim w=55u l=55.2u
 XR3 lowpass summing vss rppd w=0.5u l=192.5u
 XR2 lowpass shp_out vss shaper_ladder
 XC2 summing shp_out cap_cmim w=18u l=18.4u
-Xamp2 summing vbl shp_out ib_shaper vdd vss shaper_amplifier
+Xamp2 summing vbl shp_out ib_shaper clamp clamp_b vdd vss shaper_amplifier miller=20u nulling=8u extra=30u
 Xclamp2 shp_out summing clamp clamp_b vdd vss shaper_switch
 Xclamp3 lowpass summing clamp clamp_b vdd vss shaper_switch
 .ends shaper
