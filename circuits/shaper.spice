@@ -14,23 +14,28 @@ XMtail tail bias vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
 XMload1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
 XMload2 first  mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
 
-* output stage, 30 uA
-XMout  out first vdd vdd sg13_lv_pmos w=24u l=1u ng=12 as=4.2p ad=3.8p ps=40u pd=36u
-XMsink out bias  vss vss sg13_lv_nmos w=12u l=2u ng=6 as=2.2p ad=1.8p ps=16u pd=12u
+* output stage, 27.5 uA
+XMout  out first vdd vdd sg13_lv_pmos w=22u l=1u ng=11 as=4.2p ad=3.6p ps=38u pd=33u
+XMsink out bias  vss vss sg13_lv_nmos w=11u l=2u ng=5 as=2.2p ad=1.8p ps=16u pd=12u
 
 * Miller capacitor with nulling resistor
 XRz first zero vss rppd w=0.5u l={nulling}
 XCc zero out cap_cmim w={miller} l={miller}
 
 * Add Miller capacitance while clamped, when the stage drives the 4 pF at its input in unity feedback.
-XCextra extra out cap_cmim w={extra} l={extra}
-XMextra_n zero boost   extra vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMextra_p zero boost_b extra vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+* The free plate rests on vbl, next to the output's own rest level, so that switching it kicks the loop little.
+XCextra zero extra cap_cmim w={extra} l={extra}
+XMextra_n extra boost   out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XMextra_p extra boost_b out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XMrest_n  extra boost_b plus vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMrest_p  extra boost   plus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 .ends shaper_amplifier
 
 * Transmission gate
 .subckt shaper_switch a b on on_b vdd vss
-XMn a on   b vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* wide NMOS for vbl near 0.55 V at 1.08 V, nearly off where vbl is high
+XMn a on   b vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.4p ad=0.8p ps=12u pd=6u
 XMp a on_b b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 .ends shaper_switch
 
