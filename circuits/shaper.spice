@@ -41,14 +41,14 @@ XMp a on_b b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7
 
 * Ladder resistor, 950 kOhm
 .subckt shaper_ladder a b vss
-XR1 a  n1 vss rppd w=0.5u l=215.2u
-XR2 n1 n2 vss rppd w=0.5u l=215.2u
-XR3 n2 n3 vss rppd w=0.5u l=215.2u
-XR4 n3 n4 vss rppd w=0.5u l=215.2u
-XR5 n4 n5 vss rppd w=0.5u l=215.2u
-XR6 n5 n6 vss rppd w=0.5u l=215.2u
-XR7 n6 n7 vss rppd w=0.5u l=215.2u
-XR8 n7 b  vss rppd w=0.5u l=215.2u
+XR1 a  n1 vss rppd w=0.5u l=212.5u
+XR2 n1 n2 vss rppd w=0.5u l=212.5u
+XR3 n2 n3 vss rppd w=0.5u l=212.5u
+XR4 n3 n4 vss rppd w=0.5u l=212.5u
+XR5 n4 n5 vss rppd w=0.5u l=212.5u
+XR6 n5 n6 vss rppd w=0.5u l=212.5u
+XR7 n6 n7 vss rppd w=0.5u l=212.5u
+XR8 n7 b  vss rppd w=0.5u l=212.5u
 .ends shaper_ladder
 
 .subckt shaper sh_in shp_out clamp clamp_b vbl ib_shaper vdd vss
@@ -63,9 +63,9 @@ XC1 sh_in stage1 cap_cmim w=18u l=18.4u
 Xclamp1 stage1 sh_in clamp clamp_b vdd vss shaper_switch
 
 * stage 2, multiple-feedback low-pass with two real poles
-XRin stage1 lowpass vss rppd w=0.5u l=215.2u
+XRin stage1 lowpass vss rppd w=0.5u l=212.5u
 XCa lowpass vss cap_cmim w=55u l=55.2u
-XR3 lowpass summing vss rppd w=0.5u l=192.5u
+XR3 lowpass summing vss rppd w=0.5u l=190.1u
 XR2 lowpass shp_out vss shaper_ladder
 XC2 summing shp_out cap_cmim w=18u l=18.4u
 Xamp2 summing vbl shp_out ib_shaper clamp clamp_b vdd vss shaper_amplifier miller=20u nulling=8u extra=30u
