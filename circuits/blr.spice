@@ -12,10 +12,17 @@ XMdiode ib_blr ib_blr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.8p ad=0.6p ps=6u 
 XMfeed trickle ib_blr vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
 XMtrickle trickle trickle vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
-* 2 nA from a PMOS ratio of 1:250
+* 3.6 nA references
 XMsource nano trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMnano nano nano vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMsource_weak pico trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMpico pico pico vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.0p ad=1.5p ps=13u pd=10u
+
+* steered tail, about 1.8 nA for 29 nS
 XMtail steer nano vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* Keep a tail of a few pA on at all times, so that out always has a DC path to vbl.
+XMweak tail pico vss vss sg13_lv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * steer the tail to the pair or to vdd
 XMenable_hold  series hold_b steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
@@ -24,10 +31,10 @@ XMdump_hold    vdd    hold   steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p
 XMdump_busy    vdd    busy   steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * transconductor, out pulled towards vbl
-XMota_vbl mirror vbl tail vss sg13_lv_nmos w=4u l=16u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XMota_out out    out tail vss sg13_lv_nmos w=4u l=16u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XMota_vbl mirror vbl tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMota_out out    out tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMota_diode  mirror mirror vdd vdd sg13_lv_pmos w=2u l=60u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XMota_mirror out    mirror vdd vdd sg13_lv_pmos w=2u l=60u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XMota_mirror out    mirror vdd vdd sg13_lv_pmos w=1.94u l=60u ng=1 as=0.7p ad=0.7p ps=4.6u pd=4.6u
 
 * pulse sensor, 4 mV from the width ratio 9:8 in weak inversion
 XMsense_tail common ib_blr vss vss sg13_lv_nmos w=0.8u l=2u ng=1 as=0.27p ad=0.27p ps=2.3u pd=2.3u
