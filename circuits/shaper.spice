@@ -1,7 +1,7 @@
 * CR-RC2 shaper
 
 * Two-stage Miller amplifier
-.subckt shaper_amplifier minus plus out bias boost boost_b vdd vss miller=20u nulling=8u extra=20u
+.subckt shaper_amplifier minus plus out compensation bias vdd vss
 
 * input pair, NMOS for a low common mode
 XMinp  mirror minus tail vss sg13_lv_nmos w=20u l=2u ng=4 as=4.0p ad=3.0p ps=26u pd=20u
@@ -18,26 +18,35 @@ XMload2 first  mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2 as=0.8p ad=0.6p ps=6u 
 XMout  out first vdd vdd sg13_lv_pmos w=22u l=1u ng=11 as=4.2p ad=3.6p ps=38u pd=33u
 XMsink out bias  vss vss sg13_lv_nmos w=11u l=2u ng=5 as=2.2p ad=1.8p ps=16u pd=12u
 
-* Miller capacitor with nulling resistor
-XRz first zero vss rppd w=0.5u l={nulling}
-XCc zero out cap_cmim w={miller} l={miller}
+* Miller capacitor, 0.6 pF, with nulling resistor
+XRz first compensation vss rppd w=0.5u l=8u
+XCc compensation out cap_cmim w=20u l=20u
 
-* Add Miller capacitance while clamped, when the stage drives the 4 pF at its input in unity feedback.
-* The free plate rests on vbl, next to the output's own rest level, so that switching it kicks the loop little.
-XCextra zero extra cap_cmim w={extra} l={extra}
-XMextra_n extra boost   out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XMextra_p extra boost_b out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
-XMrest_n  extra boost_b plus vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMrest_p  extra boost   plus vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 .ends shaper_amplifier
 
 * Transmission gate
-.subckt shaper_switch a b on on_b vdd vss
+.subckt shaper_switch a b on on_b vdd vss n=4u p=2u
 
 * wide NMOS for vbl near 0.55 V at 1.08 V, nearly off where vbl is high
-XMn a on   b vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.4p ad=0.8p ps=12u pd=6u
-XMp a on_b b vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XMn a on   b vss sg13_lv_nmos w={n} l=0.13u ng=1 as={n*0.34u} ad={n*0.34u} ps={2*n+0.68u} pd={2*n+0.68u}
+XMp a on_b b vdd sg13_lv_pmos w={p} l=0.13u ng=1 as={p*0.34u} ad={p*0.34u} ps={2*p+0.68u} pd={2*p+0.68u}
 .ends shaper_switch
+
+* Half-size dummy that takes back the switch's channel charge
+.subckt shaper_dummy a on on_b vdd vss n=2u p=1u
+XMn a on_b a vss sg13_lv_nmos w={n} l=0.13u ng=1 as={n*0.34u} ad={n*0.34u} ps={2*n+0.68u} pd={2*n+0.68u}
+XMp a on   a vdd sg13_lv_pmos w={p} l=0.13u ng=1 as={p*0.34u} ad={p*0.34u} ps={2*p+0.68u} pd={2*p+0.68u}
+.ends shaper_dummy
+
+* Miller boost for the clamped first stage
+.subckt shaper_boost compensation out rest on on_b vdd vss
+
+* Add 2.4 pF of Miller capacitance while clamped, when the stage drives the 4 pF at its input in unity feedback.
+* The free plate rests on vbl, next to the output's own rest level, so that switching it kicks the loop little.
+XCextra compensation extra cap_cmim w=40u l=40u
+Xconnect extra out on on_b vdd vss shaper_switch n=2u p=2u
+Xrest extra rest on_b on vdd vss shaper_switch n=1u p=1u
+.ends shaper_boost
 
 * Ladder resistor, 950 kOhm
 .subckt shaper_ladder a b vss
@@ -57,10 +66,11 @@ XR8 n7 b  vss rppd w=0.5u l=212.5u
 XMdiode ib_shaper ib_shaper vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
 * stage 1, CR with charge gain Cpz/C1
-Xamp1 sh_in vbl stage1 ib_shaper clamp clamp_b vdd vss shaper_amplifier miller=20u nulling=8u extra=40u
+Xamp1 sh_in vbl stage1 compensation1 ib_shaper vdd vss shaper_amplifier
 XR1 stage1 sh_in vss shaper_ladder
 XC1 sh_in stage1 cap_cmim w=18u l=18.4u
 Xclamp1 stage1 sh_in clamp clamp_b vdd vss shaper_switch
+Xboost compensation1 stage1 vbl clamp clamp_b vdd vss shaper_boost
 
 * stage 2, multiple-feedback low-pass with two real poles
 XRin stage1 lowpass vss rppd w=0.5u l=212.5u
@@ -68,7 +78,18 @@ XCa lowpass vss cap_cmim w=55u l=55.2u
 XR3 lowpass summing vss rppd w=0.5u l=190.1u
 XR2 lowpass shp_out vss shaper_ladder
 XC2 summing shp_out cap_cmim w=18u l=18.4u
-Xamp2 summing vbl shp_out ib_shaper clamp clamp_b vdd vss shaper_amplifier miller=20u nulling=8u extra=30u
-Xclamp2 shp_out summing clamp clamp_b vdd vss shaper_switch
-Xclamp3 lowpass summing clamp clamp_b vdd vss shaper_switch
+Xamp2 summing vbl shp_out compensation2 ib_shaper vdd vss shaper_amplifier
+
+* Speed stage 2 up twentyfold while clamped instead of shorting C2.
+* Its DC gain stays 8, so it settles at its own rest level whatever the offsets of both amplifiers.
+* Each switch sits on a low-impedance node or on the 4.5 pF, and its width scales with 1/R so that Ron keeps the ratio.
+XRin_fast stage1_fast lowpass vss rppd w=0.5u l=10.9u
+Xin_fast stage1 stage1_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
+Xin_dummy stage1_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
+XR2_fast lowpass shp_out_fast vss rppd w=0.5u l=89.3u
+Xout_fast shp_out shp_out_fast clamp clamp_b vdd vss shaper_switch n=2u p=1u
+Xout_dummy shp_out_fast clamp clamp_b vdd vss shaper_dummy n=1u p=0.5u
+XR3_fast summing lowpass_fast vss rppd w=0.5u l=9.75u
+Xsum_fast lowpass lowpass_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
+Xsum_dummy lowpass_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
 .ends shaper
