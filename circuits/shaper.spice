@@ -50,14 +50,14 @@ Xrest extra rest on_b on vdd vss shaper_switch n=1u p=1u
 
 * Ladder resistor, 950 kOhm
 .subckt shaper_ladder a b vss
-XR1 a  n1 vss rppd w=0.5u l=212.5u
-XR2 n1 n2 vss rppd w=0.5u l=212.5u
-XR3 n2 n3 vss rppd w=0.5u l=212.5u
-XR4 n3 n4 vss rppd w=0.5u l=212.5u
-XR5 n4 n5 vss rppd w=0.5u l=212.5u
-XR6 n5 n6 vss rppd w=0.5u l=212.5u
-XR7 n6 n7 vss rppd w=0.5u l=212.5u
-XR8 n7 b  vss rppd w=0.5u l=212.5u
+XR1 a  n1 vss rppd w=0.5u l=211.85u
+XR2 n1 n2 vss rppd w=0.5u l=211.85u
+XR3 n2 n3 vss rppd w=0.5u l=211.85u
+XR4 n3 n4 vss rppd w=0.5u l=211.85u
+XR5 n4 n5 vss rppd w=0.5u l=211.85u
+XR6 n5 n6 vss rppd w=0.5u l=211.85u
+XR7 n6 n7 vss rppd w=0.5u l=211.85u
+XR8 n7 b  vss rppd w=0.5u l=211.85u
 .ends shaper_ladder
 
 .subckt shaper sh_in shp_out clamp clamp_b vbl ib_shaper vdd vss
@@ -73,9 +73,9 @@ Xclamp1 stage1 sh_in clamp clamp_b vdd vss shaper_switch
 Xboost compensation1 stage1 vbl clamp clamp_b vdd vss shaper_boost
 
 * stage 2, multiple-feedback low-pass with two real poles
-XRin stage1 lowpass vss rppd w=0.5u l=212.5u
+XRin stage1 lowpass vss rppd w=0.5u l=211.85u
 XCa lowpass vss cap_cmim w=55u l=55.2u
-XR3 lowpass summing vss rppd w=0.5u l=190.1u
+XR3 lowpass summing vss rppd w=0.5u l=189.5u
 XR2 lowpass shp_out vss shaper_ladder
 XC2 summing shp_out cap_cmim w=18u l=18.4u
 Xamp2 summing vbl shp_out compensation2 ib_shaper vdd vss shaper_amplifier
@@ -83,13 +83,13 @@ Xamp2 summing vbl shp_out compensation2 ib_shaper vdd vss shaper_amplifier
 * Speed stage 2 up twentyfold while clamped instead of shorting C2.
 * Its DC gain stays 8, so it settles at its own rest level whatever the offsets of both amplifiers.
 * Each switch sits on a low-impedance node or on the 4.5 pF, and its width scales with 1/R so that Ron keeps the ratio.
-XRin_fast stage1_fast lowpass vss rppd w=0.5u l=10.9u
+XRin_fast stage1_fast lowpass vss rppd w=0.5u l=10.87u
 Xin_fast stage1 stage1_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
 Xin_dummy stage1_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
-XR2_fast lowpass shp_out_fast vss rppd w=0.5u l=89.3u
+XR2_fast lowpass shp_out_fast vss rppd w=0.5u l=89.03u
 Xout_fast shp_out shp_out_fast clamp clamp_b vdd vss shaper_switch n=2u p=1u
 Xout_dummy shp_out_fast clamp clamp_b vdd vss shaper_dummy n=1u p=0.5u
-XR3_fast summing lowpass_fast vss rppd w=0.5u l=9.75u
+XR3_fast summing lowpass_fast vss rppd w=0.5u l=9.72u
 Xsum_fast lowpass lowpass_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
 Xsum_dummy lowpass_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
 .ends shaper
