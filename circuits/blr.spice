@@ -2,7 +2,7 @@
 
 .subckt blr shp_out out hold hold_b vbl ib_blr vdd vss
 
-* coupling capacitor, ten times the 0.5 pF load
+* coupling capacitor, 5.5 pF, ten times the 0.5 pF load
 XCc shp_out out cap_cmim w=60.5u l=60.5u
 
 * bias reference
@@ -18,10 +18,10 @@ XMnano nano nano vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u p
 XMsource_weak pico trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMpico pico pico vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.0p ad=1.5p ps=13u pd=10u
 
-* steered tail, about 1.8 nA for 29 nS
+* steered tail, about 1.8 nA for 28 nS
 XMtail steer nano vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* Keep a tail of a few pA on at all times, so that out always has a DC path to vbl.
+* Keep about 90 pA of tail on at all times, so that out always has a DC path to vbl.
 XMweak tail pico vss vss sg13_lv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * steer the tail to the pair or to vdd
@@ -33,10 +33,12 @@ XMdump_busy    vdd    busy   steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p
 * transconductor, out pulled towards vbl
 XMota_vbl mirror vbl tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMota_out out    out tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* Make the mirror output 3% narrow, so that its larger drain voltage does not lift the baseline.
 XMota_diode  mirror mirror vdd vdd sg13_lv_pmos w=2u l=60u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XMota_mirror out    mirror vdd vdd sg13_lv_pmos w=1.94u l=60u ng=1 as=0.7p ad=0.7p ps=4.6u pd=4.6u
 
-* pulse sensor, 4 mV from the width ratio 9:8 in weak inversion
+* pulse sensor, 4 mV below vbl
+* The 8.6:8 width ratio in weak inversion and the load's drain voltage set the 4 mV together.
 XMsense_tail common ib_blr vss vss sg13_lv_nmos w=0.8u l=2u ng=1 as=0.27p ad=0.27p ps=2.3u pd=2.3u
 XMsense_vbl load  vbl common vss sg13_lv_nmos w=8u l=2u ng=2 as=1.6p ad=1.2p ps=12u pd=8u
 XMsense_out sense out common vss sg13_lv_nmos w=8.6u l=2u ng=2 as=1.8p ad=1.3p ps=12.3u pd=8.6u

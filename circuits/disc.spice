@@ -16,11 +16,12 @@ XMtail tail ib_disc vss vss sg13_lv_nmos w=8u l=2u ng=4 as=1.6p ad=1.2p ps=12u p
 XMdiode_left  left  left  vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=1.6p ad=1.2p ps=12u pd=8u
 XMdiode_right right right vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=1.6p ad=1.2p ps=12u pd=8u
 
-* cross-coupled loads at half width for gain
+* cross-coupled loads, 0.85 of the diodes, for gain
 XMcross_left  left  right vdd vdd sg13_lv_pmos w=6.8u l=1u ng=4 as=1.4p ad=1.0p ps=10u pd=7u
 XMcross_right right left  vdd vdd sg13_lv_pmos w=6.8u l=1u ng=4 as=1.4p ad=1.0p ps=10u pd=7u
 
 * hysteresis current, steered by the output
+* Steer about 0.25 uA to one side, which moves the trip point by about 1.7 mV either way.
 XMhyst_sink hyst ib_disc vss vss sg13_lv_nmos w=0.5u l=12u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XMhyst_right right disc_o hyst vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMhyst_left  left  middle hyst vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
@@ -32,6 +33,7 @@ XMfold  fold  fold  vss vss sg13_lv_nmos w=4u l=1u ng=2 as=0.8p ad=0.6p ps=6u pd
 XMstage stage fold  vss vss sg13_lv_nmos w=4u l=1u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
 
 * inverters to the rail
+* Set the first inverter's threshold low, near the fold node, so that the second stage adds little offset.
 XMinv1_n middle stage vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMinv1_p middle stage vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMinv2_n disc_o middle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u

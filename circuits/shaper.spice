@@ -48,8 +48,10 @@ Xconnect extra out on on_b vdd vss shaper_switch n=2u p=2u
 Xrest extra rest on_b on vdd vss shaper_switch n=1u p=1u
 .ends shaper_boost
 
-* Ladder resistor, 950 kOhm
+* Ladder resistor, 862 kOhm
 .subckt shaper_ladder a b vss
+
+* Split the rppd into eight segments, because its 0.18 pF of body capacitance is a third of C1 and sets the time constant as much as C1.
 XR1 a  n1 vss rppd w=0.5u l=211.85u
 XR2 n1 n2 vss rppd w=0.5u l=211.85u
 XR3 n2 n3 vss rppd w=0.5u l=211.85u
@@ -67,12 +69,17 @@ XMdiode ib_shaper ib_shaper vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.7p ad=0.7p 
 
 * stage 1, CR with charge gain Cpz/C1
 Xamp1 sh_in vbl stage1 compensation1 ib_shaper vdd vss shaper_amplifier
+
+* feedback, 862 kOhm and 0.5 pF
 XR1 stage1 sh_in vss shaper_ladder
 XC1 sh_in stage1 cap_cmim w=18u l=18.4u
+
+* clamp, C1 shorted
 Xclamp1 stage1 sh_in clamp clamp_b vdd vss shaper_switch
 Xboost compensation1 stage1 vbl clamp clamp_b vdd vss shaper_boost
 
 * stage 2, multiple-feedback low-pass with two real poles
+* Q is 0.5 with Ca = 9 C2 and R3 = R2/9, gain R2/Rin = 8
 XRin stage1 lowpass vss rppd w=0.5u l=211.85u
 XCa lowpass vss cap_cmim w=55u l=55.2u
 XR3 lowpass summing vss rppd w=0.5u l=189.5u
