@@ -12,17 +12,12 @@ XMdiode ib_blr ib_blr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.8p ad=0.6p ps=6u 
 XMfeed trickle ib_blr vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
 XMtrickle trickle trickle vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
 
-* 3.6 nA references
+* 3.6 nA reference
 XMsource nano trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMnano nano nano vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMsource_weak pico trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMpico pico pico vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.0p ad=1.5p ps=13u pd=10u
 
 * steered tail, about 1.8 nA for 28 nS
 XMtail steer nano vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-
-* Keep about 90 pA of tail on at all times, so that out always has a DC path to vbl.
-XMweak tail pico vss vss sg13_lv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * steer the tail to the pair or to vdd
 XMenable_hold  series hold_b steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
@@ -51,13 +46,14 @@ XMgain_n flag ib_blr vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=
 
 * Let a busy state that lasts beyond about 20 us enable the transconductor.
 * Without it a baseline that starts or drifts 4 mV low would stay there.
-XMcount_source count trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* The count runs down towards vss, so that an operating-point search pulling nodes to ground also ends enabled.
+XMflag_n flag_b flag vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMflag_p flag_b flag vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMcount_reset count flag_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMcount_sink count nano vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XCcount count vss cap_cmim w=10u l=10u
-XMcount_reset count flag vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMcount_n late_b count vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMcount_p late_b count vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMlate_n late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMlate_p late late_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMcount_n late count vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMcount_p late count vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * busy unless near vbl or late
 XMbusy_flag busy flag vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
