@@ -41,9 +41,9 @@ XMp a on   a vdd sg13_lv_pmos w={p} l=0.13u ng=1 as={p*0.34u} ad={p*0.34u} ps={2
 * Miller boost for the clamped first stage
 .subckt shaper_boost compensation out rest on on_b vdd vss
 
-* Add 2.4 pF of Miller capacitance while clamped, when the stage drives the 4 pF at its input in unity feedback.
+* Add 1 pF of Miller capacitance while clamped, when the stage drives the 4 pF at its input in unity feedback.
 * The free plate rests on vbl, next to the output's own rest level, so that switching it kicks the loop little.
-XCextra compensation extra cap_cmim w=40u l=40u
+XCextra compensation extra cap_cmim w=26u l=26u
 Xconnect extra out on on_b vdd vss shaper_switch n=2u p=2u
 Xrest extra rest on_b on vdd vss shaper_switch n=1u p=1u
 .ends shaper_boost
@@ -52,14 +52,14 @@ Xrest extra rest on_b on vdd vss shaper_switch n=1u p=1u
 .subckt shaper_ladder a b vss
 
 * Split the rppd into eight segments, because its 0.18 pF of body capacitance is a third of C1 and sets the time constant as much as C1.
-XR1 a  n1 vss rppd w=0.5u l=211.85u
-XR2 n1 n2 vss rppd w=0.5u l=211.85u
-XR3 n2 n3 vss rppd w=0.5u l=211.85u
-XR4 n3 n4 vss rppd w=0.5u l=211.85u
-XR5 n4 n5 vss rppd w=0.5u l=211.85u
-XR6 n5 n6 vss rppd w=0.5u l=211.85u
-XR7 n6 n7 vss rppd w=0.5u l=211.85u
-XR8 n7 b  vss rppd w=0.5u l=211.85u
+XR1 a  n1 vss rppd w=0.5u l=212.73u
+XR2 n1 n2 vss rppd w=0.5u l=212.73u
+XR3 n2 n3 vss rppd w=0.5u l=212.73u
+XR4 n3 n4 vss rppd w=0.5u l=212.73u
+XR5 n4 n5 vss rppd w=0.5u l=212.73u
+XR6 n5 n6 vss rppd w=0.5u l=212.73u
+XR7 n6 n7 vss rppd w=0.5u l=212.73u
+XR8 n7 b  vss rppd w=0.5u l=212.73u
 .ends shaper_ladder
 
 .subckt shaper sh_in shp_out clamp clamp_b vbl ib_shaper vdd vss
@@ -80,9 +80,9 @@ Xboost compensation1 stage1 vbl clamp clamp_b vdd vss shaper_boost
 
 * stage 2, multiple-feedback low-pass with two real poles
 * Q is 0.5 with Ca = 9 C2 and R3 = R2/9, gain R2/Rin = 8
-XRin stage1 lowpass vss rppd w=0.5u l=211.85u
+XRin stage1 lowpass vss rppd w=0.5u l=212.73u
 XCa lowpass vss cap_cmim w=55u l=55.2u
-XR3 lowpass summing vss rppd w=0.5u l=189.5u
+XR3 lowpass summing vss rppd w=0.5u l=190.29u
 XR2 lowpass shp_out vss shaper_ladder
 XC2 summing shp_out cap_cmim w=18u l=18.4u
 Xamp2 summing vbl shp_out compensation2 ib_shaper vdd vss shaper_amplifier
@@ -90,13 +90,13 @@ Xamp2 summing vbl shp_out compensation2 ib_shaper vdd vss shaper_amplifier
 * Speed stage 2 up twentyfold while clamped instead of shorting C2.
 * Its DC gain stays 8, so it settles at its own rest level whatever the offsets of both amplifiers.
 * Each switch sits on a low-impedance node or on the 4.5 pF, and its width scales with 1/R so that Ron keeps the ratio.
-XRin_fast stage1_fast lowpass vss rppd w=0.5u l=10.87u
+XRin_fast stage1_fast lowpass vss rppd w=0.5u l=10.92u
 Xin_fast stage1 stage1_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
 Xin_dummy stage1_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
-XR2_fast lowpass shp_out_fast vss rppd w=0.5u l=89.03u
+XR2_fast lowpass shp_out_fast vss rppd w=0.5u l=89.40u
 Xout_fast shp_out shp_out_fast clamp clamp_b vdd vss shaper_switch n=2u p=1u
 Xout_dummy shp_out_fast clamp clamp_b vdd vss shaper_dummy n=1u p=0.5u
-XR3_fast summing lowpass_fast vss rppd w=0.5u l=9.72u
+XR3_fast summing lowpass_fast vss rppd w=0.5u l=9.76u
 Xsum_fast lowpass lowpass_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
 Xsum_dummy lowpass_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
 .ends shaper
