@@ -16,7 +16,7 @@ XMtrickle trickle trickle vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps
 XMsource nano trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMnano nano nano vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* steered tail, about 1.8 nA for 28 nS
+* steered tail, about 1.8 nA for 26 nS
 XMtail steer nano vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * steer the tail to the pair or to vdd
