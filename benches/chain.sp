@@ -45,7 +45,7 @@ Cload out 0 0.5p
 Chit hit 0 20f
 
 .control
-save v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) v(xdut.xcore.sink_g) i(vvdd) i(vdvdd)
+save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) v(xdut.xcore.sink_g) i(vvdd) i(vdvdd)
 tran 1n 64u
 let thr = 0.5*v(dvdd)[0]
 
@@ -87,7 +87,6 @@ meas tran sink_after avg v(xdut.xcore.sink_g) from=63u to=64u
 echo "sink gate before $&sink_before V, after $&sink_after V"
 
 * count the hit pulses
-linearize v(hit)
 let above = v(hit) gt thr
 let count = 0
 let k = 1
@@ -98,7 +97,6 @@ while k < n
   end
   let k = k + 1
 end
-setplot tran1
 
 * power over the train
 meas tran ivdd avg i(vvdd) from=4u to=64u
