@@ -4,22 +4,44 @@
 * input branch, 450 uA
 * M1: 600/0.5, 40 fingers, Cgg about Cdet to minimise flicker ENC
 XM1 n1 in vdd vdd sg13_lv_pmos w=600u l=0.5u ng=40 as=118.5p ad=114p ps=645.8u pd=615.2u
-* wide and short so n1 stays a high-frequency pole
-XM2 csa_out vcp n1 vdd sg13_lv_pmos w=200u l=0.13u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-XM3 csa_out vcn n3 vss sg13_lv_nmos w=60u l=0.25u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* regulated PMOS cascode, long for its own gain
+XM2 csa_out vg2 n1 vdd sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+XM3 csa_out vg3 n3 vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 * long source, 0.1 V of degeneration cuts its noise gain to about 1/2
 XM4 n3 ib_csa n4 vss sg13_lv_nmos w=188u l=2u ng=94 as=36.32p ad=35.72p ps=228.3u pd=223.7u
 XRS n4 vss vss rppd w=10u l=8u
 
+* regulated NMOS cascode
+* The finite gain leaves Cin/A of every hit on the input, so both cascodes
+* need a gain far above gm*ro.
+XMBN vg3 n3 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPA vg3 vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* regulated PMOS cascode amplifier
+* n1 sits near vdd, so both inputs are shifted down by matched NMOS followers
+* into a PMOS pair. The reference holds M1 at 0.2 V of Vds at every corner.
+XRR vdd vref1 vss rppd w=0.5u l=130u
+XMNR vref1 vbn2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF1 vdd n1 s1 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF2 vdd vref1 s2 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNF1 s1 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNF2 s2 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPT na vcp vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMXA nx s2 na vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMXB vg2 s1 na vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMLA nx nx vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLB vg2 nx vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPB vbn2 vcp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * bias from ib_csa, one 2u finger of M4 per 10 uA
 XMB4 ib_csa ib_csa nb vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XRB nb vss vss rppd w=1u l=39u
-XMBP vcp ib_csa nbp vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XRBP nbp vss vss rppd w=1u l=39u
-* weak diode, Vsg about 0.25 V above M2's so M1 keeps its Vdsat
-XMCP vcp vcp vdd vdd sg13_lv_pmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XMCP2 vcn vcp vdd vdd sg13_lv_pmos w=3.5u l=2u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
-XMCN vcn vcn vss vss sg13_lv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP vcp ib_csa nbp vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRBP nbp vss vss rppd w=1u l=78u
+* PMOS bias, 5 uA
+XMCP vcp vcp vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+XMNB vbn2 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * feedback capacitor, fixed half
 * 4.04 um square cmim, 25 fF, bottom plate on the driven output
@@ -40,17 +62,14 @@ XS3P b1 flip_p2_b csa_out vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 XS4N b2 flip_p2 in vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XS4P b2 flip_p2_b in vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* half-size dummies
-* Placed on the side whose charge stays on the input island: in for S1 and S4,
-* the plate for S2 and S3. Each is driven by the complement of its switch.
+* half-size dummies on in
+* They take back what S1 or S4 leaves on in during the break-before-make gap.
+* No dummies sit on the plates: the plate-side halves of the in switch and the
+* out switch cancel each other, and a plate dummy would break that.
 XD1N in flip_p1_b in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD1P in flip_p1 in vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD4N in flip_p2_b in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD4P in flip_p2 in vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD2N b2 flip_p1_b b2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD2P b2 flip_p1 b2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD3N b1 flip_p2_b b1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD3P b1 flip_p2 b1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * feedback resistor
 * subthreshold at Vds = 0, gate from the vrf replica, 2 to 6 GOhm

@@ -29,9 +29,10 @@ XMR vrf vrf vrep vdd sg13_lv_pmos w=19.2u l=2u ng=128 as=3.693p ad=3.648p ps=68.
 
 * sense pair on in and csa_out
 * 60 um2 per device for 0.4 mV offset sigma, 10 nA per side keeps gm near 0.3 uS
-XMPT tail vbp vdd vdd sg13_lv_pmos w=0.4u l=20u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMSA oa in tail vdd sg13_lv_pmos w=60u l=1u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
-XMSB o csa_out tail vdd sg13_lv_pmos w=60u l=1u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
+XMPT tail vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFT vss vrep tail vdd sg13_lv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+XMSA oa in tail vdd sg13_lv_pmos w=6u l=10u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMSB o csa_out tail vdd sg13_lv_pmos w=6u l=10u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMLSA oa oa vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLSB o oa vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -41,6 +42,9 @@ XTRN o servo_hold_b sink_g vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 XTRP o servo_hold sink_g vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTHN o servo_hold dum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTHP o servo_hold_b dum vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* half-size dummies on the sink_g side cancel the run switch's injection
+XDRN sink_g servo_hold sink_g vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XDRP sink_g servo_hold_b sink_g vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMDUM dum dum vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * integrator with a zero
@@ -54,8 +58,9 @@ XMPZ vz vbp vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u
 XMZD2 vz vz n2 vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNZ n2 nr vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRZ sink_g vz m vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 10 pF NMOS capacitor, inverted near the sink's gate level
-XMCS vss m vss vss sg13_lv_nmos w=50u l=22u ng=5 as=11p ad=11p ps=62.2u pd=62.2u
+* 10 pF cmim, since a MOS capacitor's gate current at this node
+* would need the servo output to hold a steady I*Rz that steps at every hold
+XCS m vss cap_cmim w=81.6u l=81.6u
 
 * estimated wire loads
 CWO o vss 5f
