@@ -44,6 +44,9 @@ xip2 flip_p2_b ap2 dvdd 0 sg13g2_inv_1
 xbhold servo_hold ahold dvdd 0 sg13g2_buf_1
 xihold servo_hold_b ahold dvdd 0 sg13g2_inv_1
 
+* start the servo loop near its solution, since its gain defeats gmin stepping
+.nodeset v(in)={vdd-0.5} v(csa_out)={vdd-0.5} v(sink_g)=0.6 v(xservo.m)=0.6
+
 .control
 save v(csa_out) v(in) v(flip_p1) v(flip_p2) v(servo_hold) v(sink_g)
 tran 2n 7.2u
@@ -53,6 +56,8 @@ let before1 = 1e6
 let after1 = -1e6
 let before2 = 1e6
 let after2 = -1e6
+let hit1 = 1e6
+let hit2 = 1e6
 
 * measure the baseline before each hit and after each flip
 meas tran before1 avg v(csa_out) from=0.70u to=0.95u
@@ -60,22 +65,27 @@ meas tran after1 avg v(csa_out) from=3.0u to=3.5u
 meas tran before2 avg v(csa_out) from=4.2u to=4.45u
 meas tran after2 avg v(csa_out) from=6.5u to=7.0u
 meas tran hit1 min v(csa_out) from=1.5u to=2.2u
+meas tran hit2 min v(csa_out) from=5.0u to=5.7u
 
 * report both jumps and the worse magnitude
 let jump1_mv = (after1 - before1) * 1000
 let jump2_mv = (after2 - before2) * 1000
 let step1_mv = (before1 - hit1) * 1000
-if abs(jump1_mv) < 1000 and abs(jump2_mv) < 1000
+let step2_mv = (before2 - hit2) * 1000
+
+* a hit that does not move csa_out by about Q/Cf means a broken operating point
+if abs(jump1_mv) < 1000 and abs(jump2_mv) < 1000 and step1_mv > 4 and step1_mv < 10 and step2_mv > 4 and step2_mv < 10
   let jump_mv = abs(jump1_mv)
   if abs(jump2_mv) > jump_mv
     let jump_mv = abs(jump2_mv)
   end
   print step1_mv
+  print step2_mv
   print jump1_mv
   print jump2_mv
   print jump_mv
 else
-  echo "jump: a baseline measurement failed, no figure"
+  echo "jump: a measurement failed or the hit did not register, no figure"
 end
 .endc
 .end

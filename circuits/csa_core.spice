@@ -14,7 +14,7 @@ XRS n4 vss vss rppd w=10u l=8u
 * regulated NMOS cascode
 * The finite gain leaves Cin/A of every hit on the input, so both cascodes
 * need a gain far above gm*ro.
-XMBN vg3 n3 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBN vg3 n3 vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPA vg3 vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * regulated PMOS cascode amplifier
@@ -76,9 +76,9 @@ XD4P in flip_p2 in vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 XMRF csa_out vrf in vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * leakage sink
-* long so its gate sits where the servo's MOS capacitor is inverted
+* PMOS diode under the sink lifts sink_g so the servo output stage has headroom
 XMSK in sink_g ns vss sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSD ns ns vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSD vss vss ns vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * estimated wire loads
 CWIN in vss 20f

@@ -1,18 +1,19 @@
 * CSA baseline servo and references
 .subckt csa_servo in csa_out sink_g servo_hold servo_hold_b vbl vrf ib_servo vdd vss
 
-* bias from ib_servo
-XMN0 ib_servo ib_servo vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias from ib_servo, 0.5/4 fingers at 1.25 uA each
+XMN0 ib_servo ib_servo vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 XMNP vbp ib_servo vss vss sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP0 vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 25 unit fingers of 1/2, 50 nA each, so the small currents below are counts
+XMP0 vbp vbp vdd vdd sg13_lv_pmos w=25u l=2u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
 
 * input level replica, 1/20 of M1 at 22.5 uA
-XMNREP vrep ib_servo vss vss sg13_lv_nmos w=9u l=4u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u
+XMNREP vrep ib_servo vss vss sg13_lv_nmos w=9u l=4u ng=18 as=1.86p ad=1.71p ps=17.44u pd=15.84u
 XMREP vrep vrep vdd vdd sg13_lv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
 
 * vbl follower
 * NMOS pair, since vbl reaches 0.95 V at the fast corner
-XMNBT nbt ib_servo vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNBT nbt ib_servo vss vss sg13_lv_nmos w=1u l=4u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 XMBA nba vrep nbt vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBB vbl vbl nbt vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMLA nba nba vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -20,24 +21,34 @@ XMLB vbl nba vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * 2.4 pF MOS capacitor, dominant pole and charge reservoir for the clamps
 XMCV vss vbl vss vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
+* nA references, unit NMOS 1/4 at 1 nA per finger
+XMPR nr vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR0 nr nr vss vss sg13_lv_nmos w=50u l=4u ng=50 as=9.8p ad=9.5p ps=71.6u pd=69u
+XMNZ5 vzp nr vss vss sg13_lv_nmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
+XMPD vzp vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNZ n2 nr vss vss sg13_lv_nmos w=30u l=4u ng=30 as=6p ad=5.7p ps=44u pd=41.4u
+
 * vrf replica
-* 128 fingers of the Rf device carry about 1 nA, so Rf = 128 Vt / I
-XMPR nr vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMNR0 nr nr vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNR1 vrf nr vss vss sg13_lv_nmos w=0.15u l=45u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMR vrf vrf vrep vdd sg13_lv_pmos w=19.2u l=2u ng=128 as=3.693p ad=3.648p ps=68.74u pd=67.84u
+* 180 fingers of the Rf device carry 1.0 to 1.8 nA, so Rf = 180 Vt / I
+XMNR1 vrf nr vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR vrf vrf vrep vdd sg13_lv_pmos w=27u l=2u ng=180 as=5.175p ad=5.13p ps=96.3u pd=95.4u
 
 * sense pair on in and csa_out
-* 60 um2 per device for 0.4 mV offset sigma, 10 nA per side keeps gm near 0.3 uS
-XMPT tail vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 60 um2 per device for 0.4 mV offset sigma, about 20 nA per side.
+* The follower holds the tail, so the pair cannot couple csa_out into in.
+XMPT tail vbp vdd vdd sg13_lv_pmos w=25u l=2u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
 XMFT vss vrep tail vdd sg13_lv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
-XMSA oa in tail vdd sg13_lv_pmos w=6u l=10u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMSA xa in tail vdd sg13_lv_pmos w=6u l=10u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMSB o csa_out tail vdd sg13_lv_pmos w=6u l=10u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* cascoded load keeps the mirror exact while sink_g moves over the corners
+XMCA xa xa oa vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMLSA oa oa vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLSB o oa vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCB o xa ob vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLSB ob oa vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output steering
-* The output current goes to a dummy diode while held, so the tail never switches.
+* The output current goes to a dummy diode stack while held, so the tail never switches.
 XTRN o servo_hold_b sink_g vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTRP o servo_hold sink_g vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTHN o servo_hold dum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -45,18 +56,20 @@ XTHP o servo_hold_b dum vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 * half-size dummies on the sink_g side cancel the run switch's injection
 XDRN sink_g servo_hold sink_g vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XDRP sink_g servo_hold_b sink_g vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMDUM dum dum vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dummy stack near the sink_g level, 50 nA
+XMPDUM dum vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDUMC dum dum nd vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDUM nd nd vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * integrator with a zero
 * Rz is a subthreshold NMOS at Vds = 0, about 5 MOhm. Its gate sits one replica
 * Vgs above a copy of m, made by the PMOS follower and matched diode, so no
 * bias current reaches the integrator node.
-XMPZS nf vbp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMZF vss m nf vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZD1 n2 n2 nf vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPZ vz vbp vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMPZS nf vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZF vss m nf vdd sg13_lv_pmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMZD1 n2 n2 nf vdd sg13_lv_pmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPZ vz vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMZD2 vz vz n2 vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNZ n2 nr vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRZ sink_g vz m vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 10 pF cmim, since a MOS capacitor's gate current at this node
 * would need the servo output to hold a steady I*Rz that steps at every hold
