@@ -34,18 +34,22 @@ XMNR1 vrf nr vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMR vrf vrf vrep vdd sg13_lv_pmos w=27u l=2u ng=180 as=5.175p ad=5.13p ps=96.3u pd=95.4u
 
 * sense pair on in and csa_out
-* 60 um2 per device for 0.4 mV offset sigma, about 20 nA per side.
+* 120 um2 per device for 0.28 mV offset sigma, about 12 nA per side, so the
+* pair gm stays far below the follower's.
 * The follower holds the tail, so the pair cannot couple csa_out into in.
 XMPT tail vbp vdd vdd sg13_lv_pmos w=25u l=2u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
 XMFT vss vrep tail vdd sg13_lv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
-XMSA xa in tail vdd sg13_lv_pmos w=6u l=10u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMSB o csa_out tail vdd sg13_lv_pmos w=6u l=10u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMSA xa in tail vdd sg13_lv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMSB o csa_out tail vdd sg13_lv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
-* cascoded load keeps the mirror exact while sink_g moves over the corners
+* load mirror
+* Long devices in moderate inversion: their gm is 0.4 of the pair's, which
+* keeps their larger NMOS mismatch near 0.2 mV, and their Vgs sits near sink_g.
+XMLSA oa oa vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLSB ob oa vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cascodes hold the mirror exact while sink_g moves over the corners
 XMCA xa xa oa vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLSA oa oa vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCB o xa ob vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLSB ob oa vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output steering
 * The output current goes to a dummy diode stack while held, so the tail never switches.
