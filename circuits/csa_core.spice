@@ -51,6 +51,9 @@ XCA in csa_out cap_cmim w=4.04u l=4.04u
 XCB b1 b2 cap_cmim w=4.04u l=4.04u
 
 * phase 1 gates: b1 to in, b2 to out
+* Minimum size, since the flip error under mismatch is the channel charge
+* difference of the in-side gates. No dummies: the plate-side halves of the in
+* gate and the out gate cancel each other, and a dummy only adds mismatch.
 XS1N b1 flip_p1 in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XS1P b1 flip_p1_b in vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XS2N b2 flip_p1 csa_out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -61,15 +64,6 @@ XS3N b1 flip_p2 csa_out vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051
 XS3P b1 flip_p2_b csa_out vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XS4N b2 flip_p2 in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XS4P b2 flip_p2_b in vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* half-size dummies on in
-* They take back what S1 or S4 leaves on in during the break-before-make gap.
-* No dummies sit on the plates: the plate-side halves of the in switch and the
-* out switch cancel each other, and a plate dummy would break that.
-XD1N in flip_p1_b in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD1P in flip_p1 in vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD4N in flip_p2_b in vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XD4P in flip_p2 in vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * feedback resistor
 * subthreshold at Vds = 0, gate from the vrf replica, 2 to 6 GOhm
