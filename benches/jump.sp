@@ -44,8 +44,13 @@ xip2 flip_p2_b ap2 dvdd 0 sg13g2_inv_1
 xbhold servo_hold ahold dvdd 0 sg13g2_buf_1
 xihold servo_hold_b ahold dvdd 0 sg13g2_inv_1
 
-* start the servo loop near its solution, since its gain defeats gmin stepping
-.nodeset v(in)={vdd-0.5} v(csa_out)={vdd-0.5} v(sink_g)=0.6 v(xservo.m)=0.6
+* start every loop near its solution, since the servo gain defeats gmin stepping
+.nodeset v(in)={vdd-0.46} v(csa_out)={vdd-0.46} v(vbl)={vdd-0.46} v(xservo.vrep)={vdd-0.46}
++ v(vrf)={vdd-0.65} v(xcore.n1)={vdd-0.2} v(xcore.vref1)={vdd-0.2} v(xcore.vg2)={vdd-0.8}
++ v(xcore.vcp)={vdd-0.75} v(xcore.s1)={vdd-0.55} v(xcore.na)={vdd-0.16} v(xcore.vg3)=0.72
++ v(xcore.n3)=0.33 v(xcore.nx)=0.29 v(xcore.ns)=0.38 v(xservo.tail)={vdd-0.11}
++ v(sink_g)=0.52 v(xservo.o)=0.52 v(xservo.m)=0.52 v(xservo.vz)=0.65 v(xservo.n2)=0.53
++ v(xservo.nf)=0.3 v(xservo.xa)=0.42 v(xservo.oa)=0.24 v(xservo.ob)=0.24 v(xservo.dum)=0.45
 
 .control
 save v(csa_out) v(in) v(flip_p1) v(flip_p2) v(servo_hold) v(sink_g)

@@ -4,11 +4,11 @@
 * input branch, 450 uA
 * M1: 600/0.5, 40 fingers, Cgg about Cdet to minimise flicker ENC
 XM1 n1 in vdd vdd sg13_lv_pmos w=600u l=0.5u ng=40 as=118.5p ad=114p ps=645.8u pd=615.2u
-* regulated PMOS cascode, long for its own gain
-XM2 csa_out vg2 n1 vdd sg13_lv_pmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+* regulated PMOS cascode, small so the booster can drive its gate fast
+XM2 csa_out vg2 n1 vdd sg13_lv_pmos w=200u l=0.3u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
 XM3 csa_out vg3 n3 vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 * long source, 0.1 V of degeneration cuts its noise gain to about 1/2
-XM4 n3 ib_csa n4 vss sg13_lv_nmos w=188u l=2u ng=94 as=36.32p ad=35.72p ps=228.3u pd=223.7u
+XM4 n3 ib_csa n4 vss sg13_lv_nmos w=186u l=2u ng=93 as=35.64p ad=35.64p ps=223.6u pd=223.6u
 XRS n4 vss vss rppd w=10u l=8u
 
 * regulated NMOS cascode
@@ -20,17 +20,19 @@ XMPA vg3 vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * regulated PMOS cascode amplifier
 * n1 sits near vdd, so both inputs are shifted down by matched NMOS followers
 * into a PMOS pair. The reference holds M1 at 0.2 V of Vds at every corner.
+* n1 must stay still up to the CSA crossover: M1 sits near its Vdsat, where
+* its gate charge follows n1 and multiplies the input capacitance.
 XRR vdd vref1 vss rppd w=0.5u l=130u
 XMNR vref1 vbn2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMF1 vdd n1 s1 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMF2 vdd vref1 s2 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNF1 s1 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNF2 s2 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPT na vcp vdd vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMXA nx s2 na vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMXB vg2 s1 na vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMLA nx nx vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLB vg2 nx vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPT na vcp vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMXA nx s2 na vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMXB vg2 s1 na vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMLA nx nx vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMLB vg2 nx vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMPB vbn2 vcp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias from ib_csa, one 2u finger of M4 per 10 uA
@@ -72,7 +74,7 @@ XMRF csa_out vrf in vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.
 * leakage sink
 * PMOS diode under the sink lifts sink_g so the servo output stage has headroom
 XMSK in sink_g ns vss sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMSD vss vss ns vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMSD vss vss ns vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads
 CWIN in vss 20f

@@ -24,9 +24,6 @@ XMCV vss vbl vss vss sg13_lv_nmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=
 * nA references, unit NMOS 1/4 at 1 nA per finger
 XMPR nr vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNR0 nr nr vss vss sg13_lv_nmos w=50u l=4u ng=50 as=9.8p ad=9.5p ps=71.6u pd=69u
-XMNZ5 vzp nr vss vss sg13_lv_nmos w=5u l=4u ng=5 as=1.1p ad=1.1p ps=8.2u pd=8.2u
-XMPD vzp vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNZ n2 nr vss vss sg13_lv_nmos w=30u l=4u ng=30 as=6p ad=5.7p ps=44u pd=41.4u
 
 * vrf replica
 * 180 fingers of the Rf device carry 1.0 to 1.8 nA, so Rf = 180 Vt / I
@@ -48,8 +45,8 @@ XMSB o csa_out tail vdd sg13_lv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u
 XMLSA oa oa vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLSB ob oa vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * cascodes hold the mirror exact while sink_g moves over the corners
-XMCA xa xa oa vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCB o xa ob vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCA xa xa oa vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB o xa ob vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output steering
 * The output current goes to a dummy diode stack while held, so the tail never switches.
@@ -66,18 +63,27 @@ XMDUMC dum dum nd vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMDUM nd nd vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * integrator with a zero
-* Rz is a subthreshold NMOS at Vds = 0, about 5 MOhm. Its gate sits one replica
-* Vgs above a copy of m, made by the PMOS follower and matched diode, so no
-* bias current reaches the integrator node.
-XMPZS nf vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZF vss m nf vdd sg13_lv_pmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMZD1 n2 n2 nf vdd sg13_lv_pmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Rz is a subthreshold NMOS at Vds = 0, Vt / 4 nA, about 6.5 MOhm. Its gate
+* sits one replica Vgs above a copy of m, made by the NMOS follower and a
+* matched diode at equal currents, so no bias current reaches the integrator.
+XMPU nu vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNU nu nu vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPN2 n2 vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZF vdd m nf vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZD1 n2 n2 nf vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNU2 nf nu vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMNZB nf nr vss vss sg13_lv_nmos w=8u l=4u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+XMNZ4 vzp nr vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XMPD vzp vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPZ vz vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZD2 vz vz n2 vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRZ sink_g vz m vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMZD2 vz vz n2 vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+XMRZ sink_g vz m vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
 * 10 pF cmim, since a MOS capacitor's gate current at this node
 * would need the servo output to hold a steady I*Rz that steps at every hold
 XCS m vss cap_cmim w=81.6u l=81.6u
+* 0.25 pF cmim puts a pole at 40 times the zero and caps the proportional gain,
+* which grows with the leakage
+XCP sink_g vss cap_cmim w=12.9u l=12.9u
 
 * estimated wire loads
 CWO o vss 5f
