@@ -8,7 +8,7 @@ XM1 n1 in vdd vdd sg13_lv_pmos w=600u l=0.5u ng=40 as=118.5p ad=114p ps=645.8u p
 XM2 csa_out vg2 n1 vdd sg13_lv_pmos w=200u l=0.3u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
 XM3 csa_out vg3 n3 vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
 * long source, 0.1 V of degeneration cuts its noise gain to about 1/2
-XM4 n3 ib_csa n4 vss sg13_lv_nmos w=186u l=2u ng=93 as=35.64p ad=35.64p ps=223.6u pd=223.6u
+XM4 n3 ib_csa n4 vss sg13_lv_nmos w=184u l=2u ng=92 as=35.56p ad=34.96p ps=223.6u pd=219u
 XRS n4 vss vss rppd w=10u l=8u
 
 * regulated NMOS cascode
