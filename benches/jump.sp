@@ -45,8 +45,8 @@ xbhold servo_hold ahold dvdd 0 sg13g2_buf_1
 xihold servo_hold_b ahold dvdd 0 sg13g2_inv_1
 
 * start every loop near its solution, since the servo gain defeats gmin stepping;
-* 1 TOhm from each node to ground (below 1 pA) lets source stepping finish
-.option rshunt=1e12
+* 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
+.option rshunt=5e11
 .nodeset v(in)={vdd-0.46} v(csa_out)={vdd-0.46} v(vbl)={vdd-0.46} v(xservo.vrep)={vdd-0.46}
 + v(vrf)={vdd-0.65} v(xcore.n1)={vdd-0.2} v(xcore.vref1)={vdd-0.2} v(xcore.vg2)={vdd-0.8}
 + v(xcore.vcp)={vdd-0.75} v(xcore.s1)={vdd-0.55} v(xcore.na)={vdd-0.16} v(xcore.vg3)=0.72
