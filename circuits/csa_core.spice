@@ -35,14 +35,14 @@ XMLA nx nx vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.7
 XMLB vg2 nx vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMPB vbn2 vcp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* bias from ib_csa, one 2u finger of M4 per 10 uA
+* bias from ib_csa, M4 is 46 copies of the diode
 XMB4 ib_csa ib_csa nb vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XRB nb vss vss rppd w=1u l=39u
 XMBP vcp ib_csa nbp vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRBP nbp vss vss rppd w=1u l=78u
 * PMOS bias, 5 uA
 XMCP vcp vcp vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-
+* booster bias, 1 uA
 XMNB vbn2 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * feedback capacitor, fixed half

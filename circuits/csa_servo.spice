@@ -26,7 +26,7 @@ XMPR nr vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMNR0 nr nr vss vss sg13_lv_nmos w=50u l=4u ng=50 as=9.8p ad=9.5p ps=71.6u pd=69u
 
 * vrf replica
-* 180 fingers of the Rf device carry 1.0 to 1.8 nA, so Rf = 180 Vt / I
+* 180 fingers of the Rf device carry about 1 nA, so Rf = 180 Vt / I
 XMNR1 vrf nr vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR vrf vrf vrep vdd sg13_lv_pmos w=27u l=2u ng=180 as=5.175p ad=5.13p ps=96.3u pd=95.4u
 
@@ -41,7 +41,7 @@ XMSB o csa_out tail vdd sg13_lv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u
 
 * load mirror
 * Long devices in moderate inversion: their gm is 0.4 of the pair's, which
-* keeps their larger NMOS mismatch near 0.2 mV, and their Vgs sits near sink_g.
+* keeps their larger NMOS mismatch near 0.25 mV of input offset.
 XMLSA oa oa vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLSB ob oa vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * cascodes hold the mirror exact while sink_g moves over the corners
@@ -63,7 +63,7 @@ XMDUMC dum dum nd vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMDUM nd nd vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * integrator with a zero
-* Rz is a subthreshold NMOS at Vds = 0, Vt / 4 nA, about 6.5 MOhm. Its gate
+* Rz is a subthreshold NMOS at Vds = 0, Vt / 4 nA, 2 to 4 MOhm. Its gate
 * sits one replica Vgs above a copy of m, made by the NMOS follower and a
 * matched diode at equal currents, so no bias current reaches the integrator.
 XMPU nu vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
