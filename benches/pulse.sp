@@ -36,6 +36,16 @@ Cth vth 0 0.2p
 * peak detector load
 Cload out 0 0.5p
 
+* start every loop near its solution, since the servo gain defeats gmin stepping;
+* 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
+.option rshunt=5e11
+.nodeset v(in)={vdd-0.46} v(xdut.csa_out)={vdd-0.46} v(vref)={vdd-0.46} v(xdut.xservo.vrep)={vdd-0.46}
++ v(xdut.vrf)={vdd-0.65} v(xdut.xcore.n1)={vdd-0.2} v(xdut.xcore.vref1)={vdd-0.2} v(xdut.xcore.vg2)={vdd-0.8}
++ v(xdut.xcore.vcp)={vdd-0.75} v(xdut.xcore.s1)={vdd-0.55} v(xdut.xcore.na)={vdd-0.16} v(xdut.xcore.vg3)=0.72
++ v(xdut.xcore.n3)=0.33 v(xdut.xcore.nx)=0.29 v(xdut.xcore.ns)=0.38 v(xdut.xservo.tail)={vdd-0.11}
++ v(xdut.sink_g)=0.52 v(xdut.xservo.o)=0.52 v(xdut.xservo.m)=0.52 v(xdut.xservo.vz)=0.65 v(xdut.xservo.n2)=0.53
++ v(xdut.xservo.nf)=0.3 v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
+
 .control
 * measure the pulse
 tran 2n 6u
