@@ -12,7 +12,7 @@ include rtl/build.mk
 # Run the main benches at typ
 typ: build/sequencer.vvp
 	$(SIGNOFF) sim signoff/algflip.toml pulse chain --corner typ --out build/typ
-	python3 tools/results.py build/typ/spec/values.csv > build/results_typ.md
+	cp build/typ/spec/table.md build/results_typ.md
 	cat build/results_typ.md
 
 # Run the project's tests, then sign-off on every configuration

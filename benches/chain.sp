@@ -56,7 +56,7 @@ Chit hit 0 20f
 
 .control
 save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) v(xdut.xcore.sink_g) i(vvdd) i(vdvdd)
-tran 1n 64u
+tran 5n 64u
 let thr = 0.5*v(dvdd)[0]
 
 * measure the baseline before the train
@@ -97,7 +97,10 @@ meas tran sink_after avg v(xdut.xcore.sink_g) from=63u to=64u
 echo "sink gate before $&sink_before V, after $&sink_after V"
 
 * count the hit pulses
-let above = v(hit) gt thr
+* Count on the 5 ns grid of the analysis: the loop reads every point, and the raw waveform has hundreds of
+* thousands of them.
+linearize v(hit)
+let above = v(hit) gt tran1.thr
 let count = 0
 let k = 1
 let n = length(above)
@@ -107,13 +110,15 @@ while k < n
   end
   let k = k + 1
 end
+set hit_count = "$&count"
+setplot tran1
 
 * power over the train
 meas tran ivdd avg i(vvdd) from=4u to=64u
 meas tran idvdd avg i(vdvdd) from=4u to=64u
 let power_mw = -(ivdd*v(vdd_board)[0] + idvdd*v(dvdd_board)[0])*1e3
 let peak_change_pct = abs(last20 - first)/first*100
-let hits = count
+let hits = $hit_count
 print hits peak_change_pct power_mw
 .endc
 .end
