@@ -19,7 +19,28 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads (nothing is drawn or extracted
+yet, and there is no model yet). Each was made by `signoff sim signoff/algflip.toml BENCH` at the commit
+that added this table (the jump figures at the same circuits, commit 1f2bd6a); CI repeats them in
+`signoff run`. Rows that are not met stand in `signoff/pending` with their reasons.
+
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| count_typical, hits of 30 | 30 | 30 | | | | met |
+| count, hits of 30 | 30 | 30 | no figure | no figure | 30 | open |
+| power, mW | ≤ 1.7 | 0.772 | | | | met |
+| pileup, 20th peak against the first, % | ≤ 5 | 6.04 | no figure | no figure | 6.09 | open |
+| peaking, µs | 0.8 to 1.25 | 1.060 | 1.164 | 1.288 | 0.862 | open |
+| enc, e⁻ rms (estimate from .noise) | ≤ 80 | 1,235 | 38,327 | 1,282 | 1,247 | open |
+| jump, mV | ≤ 2 | 0.260 | 0.206 | 0.168 | 0.466 | met |
+| jump_mismatch, worst of 20 samples, mV | ≤ 2 | 0.83 | 0.95 | 0.90 | 0.98 | met |
+
+The chain figures come from `signoff sim signoff/algflip.toml chain`, the pulse figures from
+`signoff sim signoff/algflip.toml pulse --corner typ,slow_cold,slow_hot,fast_cold`, and the jump figures
+from `signoff sim signoff/algflip.toml jump --corner typ,slow_cold,slow_hot,fast_cold --samples 20`.
+At slow_cold the pulse bench's channel does not reach its operating point, so its figures there are
+not those of a working channel. ngspice has no periodic noise analysis, so the ENC is an estimate from
+`.noise` with the control lines static, and the kit's model gives no shot noise for M1's gate current.
 
 ## Pins
 
