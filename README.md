@@ -20,8 +20,8 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads (nothing is drawn or extracted
-yet, and there is no model yet). Each was made by `signoff sim signoff/algflip.toml BENCH` at the commit
-that added this table (the jump figures at the same circuits, commit 1f2bd6a); CI repeats them in
+yet, and there is no model yet). Each was made by `signoff sim signoff/algflip.toml BENCH` at commit
+2999730, whose circuits and benches later commits keep (the jump figures at commit 1f2bd6a, with the same circuits); CI repeats them in
 `signoff run`. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
