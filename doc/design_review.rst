@@ -22,7 +22,8 @@ that test is not built yet, the row says so, and the missing part is listed in `
      - One reference, ``vbl``, for stage 1, every clamp and the BLR. Rpz carries no DC, and the clamps
        short capacitors so that each stage keeps its own rest level.
      - chain bench at every corner: ``hits`` and, in its log, ``out`` against its baseline during each
-       clamp.
+       clamp. That log figure is still the largest deviation over the whole clamp, from its start near
+       the peak, so it does not yet show the settled level (listed in ``signoff/pending``).
    * - R2
      - At slow_hot a 1,100 e⁻ hit crossed the threshold late, and the release at count 27 came after the
        next hit, so 25 of 30 hits counted.
@@ -48,8 +49,8 @@ that test is not built yet, the row says so, and the missing part is listed in `
      - blocks use at 500 kcps
      - ``servo_hold`` from each detection until 20 µs after the last flip, steering the servo's output
        current.
-     - chain bench log: sink current before and after the train. The long model run at 500 kcps is not
-       built yet (pending).
+     - chain bench log: the sink's gate voltage before and after the train, which stands for its
+       current. The long model run at 500 kcps is not built yet (pending).
    * - R6
      - The servo loop is a double integrator above 1/(2π·Rf·Cf), with 35° of margin at 10 GΩ and a slow
        start.
