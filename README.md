@@ -33,11 +33,13 @@ yet, and there is no model yet). Each was made by `signoff sim signoff/algflip.t
 | peaking, µs | 0.8 to 1.25 | 1.060 | 1.164 | 1.288 | 0.862 | open |
 | enc, e⁻ rms (estimate from .noise) | ≤ 80 | 1,235 | 38,327 | 1,282 | 1,247 | open |
 | jump, mV | ≤ 2 | 0.260 | 0.206 | 0.168 | 0.466 | met |
-| jump_mismatch, worst of 20 samples, mV | ≤ 2 | 0.83 | 0.95 | 0.90 | 0.98 | met |
+| jump_mismatch, worst of 20 samples, mV | ≤ 2 | 0.83 | 0.95 | 0.90 | 0.98 | open |
 
 The chain figures come from `signoff sim signoff/algflip.toml chain`, the pulse figures from
 `signoff sim signoff/algflip.toml pulse --corner typ,slow_cold,slow_hot,fast_cold`, and the jump figures
-from `signoff sim signoff/algflip.toml jump --corner typ,slow_cold,slow_hot,fast_cold --samples 20`.
+from `signoff sim signoff/algflip.toml jump --corner typ,slow_cold,slow_hot,fast_cold --samples 20`. In
+`signoff run`, slow_cold samples 8 and 20 of the jump bench fail their operating point and give no
+figure, so that row is open too.
 At slow_cold the pulse bench's channel does not reach its operating point, so its figures there are
 not those of a working channel. ngspice has no periodic noise analysis, so the ENC is an estimate from
 `.noise` with the control lines static, and the kit's model gives no shot noise for M1's gate current.
