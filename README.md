@@ -27,9 +27,9 @@ yet, and there is no model yet). Each was made by `signoff sim signoff/algflip.t
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | count_typical, hits of 30 | 30 | 30 | | | | met |
-| count, hits of 30 | 30 | 30 | no figure | no figure | 30 | open |
+| count, hits of 30 | 30 | 30 | no figure (log: 27) | no figure (log: 26) | 30 | open |
 | power, mW | ≤ 1.7 | 0.772 | | | | met |
-| pileup, 20th peak against the first, % | ≤ 5 | 6.04 | no figure | no figure | 6.09 | open |
+| pileup, 20th peak against the first, % | ≤ 5 | 6.04 | no figure (log: 7.43) | no figure (log: 7.37) | 6.09 | open |
 | peaking, µs | 0.8 to 1.25 | 1.060 | 1.164 | 1.288 | 0.862 | open |
 | enc, e⁻ rms (estimate from .noise) | ≤ 80 | 1,235 | 38,327 | 1,282 | 1,247 | open |
 | jump, mV | ≤ 2 | 0.260 | 0.206 | 0.168 | 0.466 | met |
@@ -39,7 +39,9 @@ The chain figures come from `signoff sim signoff/algflip.toml chain`, the pulse 
 `signoff sim signoff/algflip.toml pulse --corner typ,slow_cold,slow_hot,fast_cold`, and the jump figures
 from `signoff sim signoff/algflip.toml jump --corner typ,slow_cold,slow_hot,fast_cold --samples 20`. In
 `signoff run`, slow_cold samples 8 and 20 of the jump bench fail their operating point and give no
-figure, so that row is open too.
+figure, so that row is open too. Where the chain bench misses a hit, a per-hit measure finds no
+detection and sign-off takes no figure from that run; the figures in parentheses are the ones its log
+prints.
 At slow_cold the pulse bench's channel does not reach its operating point, so its figures there are
 not those of a working channel. ngspice has no periodic noise analysis, so the ENC is an estimate from
 `.noise` with the control lines static, and the kit's model gives no shot noise for M1's gate current.
