@@ -32,7 +32,8 @@ xservoholdb servo_hold_b ctl_servo_hold dvdd vss sg13g2_inv_1
 * discriminator buffer on dvdd
 xdiscbuf disc disc_o dvdd vss sg13g2_buf_1
 
-* estimated wire loads
+* estimated top-level routing
+* These add to the wire loads that csa_core estimates inside itself.
 Cw_in in vss 25f
 Cw_csa_out csa_out vss 15f
 Cw_sh_in sh_in vss 10f
