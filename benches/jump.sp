@@ -8,7 +8,8 @@ vdvdd dvdd 0 {dvdd}
 
 * strip, core, servo and the pole-zero load
 xstrip in 0 strip
-xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf ib_csa vdd 0 csa_core
+xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf vcs vg2 vg3 n1 n3 vdd 0 csa_core
+xcsabias n1 n3 vg2 vg3 vcs ib_csa vdd 0 csa_bias
 xservo in csa_out sink_g servo_hold servo_hold_b vbl vrf ib_servo vdd 0 csa_servo
 xpzc csa_out sh_in vrf vdd 0 pzc
 
@@ -48,9 +49,9 @@ xihold servo_hold_b ahold dvdd 0 sg13g2_inv_1
 * 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
 .option rshunt=5e11
 .nodeset v(in)={vdd-0.46} v(csa_out)={vdd-0.46} v(vbl)={vdd-0.46} v(xservo.vrep)={vdd-0.46}
-+ v(vrf)={vdd-0.65} v(xcore.n1)={vdd-0.2} v(xcore.vref1)={vdd-0.2} v(xcore.vg2)={vdd-0.8}
-+ v(xcore.vcp)={vdd-0.75} v(xcore.s1)={vdd-0.55} v(xcore.na)={vdd-0.16} v(xcore.vg3)=0.72
-+ v(xcore.n3)=0.33 v(xcore.nx)=0.29 v(xcore.ns)=0.38 v(xservo.tail)={vdd-0.11}
++ v(vrf)={vdd-0.65} v(n1)={vdd-0.2} v(xcsabias.vref1)={vdd-0.2} v(vg2)={vdd-0.8}
++ v(xcsabias.vcp)={vdd-0.75} v(xcsabias.s1)={vdd-0.55} v(xcsabias.na)={vdd-0.16} v(vg3)=0.72
++ v(n3)=0.33 v(xcsabias.nx)=0.29 v(xcore.ns)=0.38 v(xservo.tail)={vdd-0.11}
 + v(sink_g)=0.52 v(xservo.o)=0.52 v(xservo.m)=0.52 v(xservo.vz)=0.65 v(xservo.n2)=0.53
 + v(xservo.nf)=0.3 v(xservo.xa)=0.42 v(xservo.oa)=0.24 v(xservo.ob)=0.24 v(xservo.dum)=0.45
 

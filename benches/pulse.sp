@@ -15,7 +15,7 @@ xstrip in 0 strip
 Ihit 0 in dc 0 ac 1 pulse(0 {ihit} {thit} 1n 1n 9n 1)
 
 * channel, control lines static
-xdut in out vref vth disc ctl_p1_b ctl_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd 0 channel_core
+xdut in out vref vth disc ctl_p1_b ctl_p2 ctl_clamp ctl_hold ctl_servo_hold ctl_rst_n vdd dvdd 0 channel_core
 Vp1 p1_src 0 0
 Rp1 p1_src ctl_p1_b 1k
 Vp2 p2_src 0 0
@@ -26,6 +26,8 @@ Vhold hold_src 0 0
 Rhold hold_src ctl_hold 1k
 Vservo servo_src 0 0
 Rservo servo_src ctl_servo_hold 1k
+Vrst rst_src 0 {dvdd}
+Rrst rst_src ctl_rst_n 1k
 
 * threshold DAC, vref - 27.5 mV
 Evth vth_ref 0 vref 0 1
@@ -40,9 +42,9 @@ Cload out 0 0.5p
 * 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
 .option rshunt=5e11
 .nodeset v(in)={vdd-0.46} v(xdut.csa_out)={vdd-0.46} v(vref)={vdd-0.46} v(xdut.xservo.vrep)={vdd-0.46}
-+ v(xdut.vrf)={vdd-0.65} v(xdut.xcore.n1)={vdd-0.2} v(xdut.xcore.vref1)={vdd-0.2} v(xdut.xcore.vg2)={vdd-0.8}
-+ v(xdut.xcore.vcp)={vdd-0.75} v(xdut.xcore.s1)={vdd-0.55} v(xdut.xcore.na)={vdd-0.16} v(xdut.xcore.vg3)=0.72
-+ v(xdut.xcore.n3)=0.33 v(xdut.xcore.nx)=0.29 v(xdut.xcore.ns)=0.38 v(xdut.xservo.tail)={vdd-0.11}
++ v(xdut.vrf)={vdd-0.65} v(xdut.csa_n1)={vdd-0.2} v(xdut.xcsabias.vref1)={vdd-0.2} v(xdut.csa_vg2)={vdd-0.8}
++ v(xdut.xcsabias.vcp)={vdd-0.75} v(xdut.xcsabias.s1)={vdd-0.55} v(xdut.xcsabias.na)={vdd-0.16} v(xdut.csa_vg3)=0.72
++ v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xcore.ns)=0.38 v(xdut.xservo.tail)={vdd-0.11}
 + v(xdut.sink_g)=0.52 v(xdut.xservo.o)=0.52 v(xdut.xservo.m)=0.52 v(xdut.xservo.vz)=0.65 v(xdut.xservo.n2)=0.53
 + v(xdut.xservo.nf)=0.3 v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
 

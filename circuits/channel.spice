@@ -2,13 +2,15 @@
 
 * Analog core with its line drivers
 * The ctl_* nets are the sequencer's side of the kit cells, all low in the idle state with phase p1 on.
-.subckt channel_core in out vref vth disc ctl_flip_p1_b ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd vss
+* ctl_rst_n comes from the reset pin's buffer, high while running.
+.subckt channel_core in out vref vth disc ctl_flip_p1_b ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold ctl_rst_n vdd dvdd vss
 
 * bias
 xbias vdd vss ib_csa ib_servo ib_shaper ib_blr ib_disc bias
 
 * charge amplifier and servo
-xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf ib_csa vdd vss csa_core
+xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf csa_vcs csa_vg2 csa_vg3 csa_n1 csa_n3 vdd vss csa_core
+xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa vdd vss csa_bias
 xservo in csa_out sink_g servo_hold servo_hold_b vref vrf ib_servo vdd vss csa_servo
 
 * shaping
@@ -28,6 +30,8 @@ xhold hold ctl_hold dvdd vss sg13g2_buf_1
 xholdb hold_b ctl_hold dvdd vss sg13g2_inv_1
 xservohold servo_hold ctl_servo_hold dvdd vss sg13g2_buf_1
 xservoholdb servo_hold_b ctl_servo_hold dvdd vss sg13g2_inv_1
+xrst rst ctl_rst_n dvdd vss sg13g2_inv_1
+xrstb rst_b ctl_rst_n dvdd vss sg13g2_buf_1
 
 * discriminator buffer on dvdd
 xdiscbuf disc disc_o dvdd vss sg13g2_buf_1
@@ -56,7 +60,7 @@ Cw_hold_b hold_b vss 10f
 
 * Whole channel with its sequencer
 .subckt channel in out vref vth hit clk rst_n vdd dvdd vss
-xcore in out vref vth disc ctl_flip_p1_b ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold vdd dvdd vss channel_core
+xcore in out vref vth disc ctl_flip_p1_b ctl_flip_p2 ctl_clamp ctl_hold ctl_servo_hold rst_buf vdd dvdd vss channel_core
 
 * reset buffer on dvdd
 xrstbuf rst_buf rst_n dvdd vss sg13g2_buf_1
