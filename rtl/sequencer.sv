@@ -5,7 +5,8 @@ module sequencer #(
   parameter int FLIP_OFF   = 36,
   parameter int FLIP_ON    = 37,
   parameter int RELEASE    = 47,
-  parameter int SERVO_WAIT = 800
+  parameter int SERVO_WAIT = 800,
+  parameter int SETTLE     = 2000000
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -18,8 +19,9 @@ module sequencer #(
   output logic hit
 );
 
-  localparam int COUNT_BITS = $clog2(RELEASE + 1);
-  localparam int WAIT_BITS  = $clog2(SERVO_WAIT + 1);
+  localparam int COUNT_BITS  = $clog2(RELEASE + 1);
+  localparam int WAIT_BITS   = $clog2(SERVO_WAIT + 1);
+  localparam int SETTLE_BITS = (SETTLE > 0) ? $clog2(SETTLE + 1) : 1;
 
   typedef enum logic [1:0] {ARMED, BUSY, DISARMED} mode_type;
 
@@ -27,9 +29,10 @@ module sequencer #(
   logic                  disc_meta, disc_sync;
   logic [COUNT_BITS-1:0] count, next_count;
   logic [WAIT_BITS-1:0]  servo_count;
+  logic [SETTLE_BITS-1:0] settle_count;
   logic                  phase_p2;
   logic                  hold_q, clamp_q, flip_p1_q, flip_p2_q, servo_hold_q;
-  logic                  detect, servo_expired;
+  logic                  detect, servo_expired, settling;
 
   // Synchronise disc
   // Both stages reset high, so a disc already high at reset release is not a hit.
@@ -47,6 +50,16 @@ module sequencer #(
   assign detect        = (mode == ARMED) && disc_meta;
   assign next_count    = count + 1'b1;
   assign servo_expired = (servo_count == WAIT_BITS'(1)) && (mode != BUSY);
+  assign settling      = (settle_count != '0);
+
+  // Count the servo's settling after reset
+  // The servo starts from its preset, so hits are sequenced as usual but not
+  // reported until it has settled.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      settle_count <= SETTLE_BITS'(SETTLE);
+    else if (settling)
+      settle_count <= settle_count - 1'b1;
 
   // Step the hit sequence
   always_ff @(posedge clk or negedge rst_n)
@@ -62,7 +75,7 @@ module sequencer #(
       servo_hold_q <= 1'b0;
       hit          <= 1'b0;
     end else begin
-      hit <= detect;
+      hit <= detect && !settling;
 
       // Count servo hold-off
       if (servo_count != '0)

@@ -29,7 +29,8 @@ module sequencer_cosim (
     #0 power_on_n = 1'b1;
   end
 
-  sequencer core (
+  // Benches start from the settled idle channel, so no settling time is left.
+  sequencer #(.SETTLE(0)) core (
     .clk,
     .rst_n(rst_n & power_on_n),
     .disc,

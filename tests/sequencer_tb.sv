@@ -11,6 +11,7 @@ module sequencer_tb;
   localparam int FLIP_ON    = 37;
   localparam int RELEASE    = 47;
   localparam int SERVO_WAIT = 800;
+  localparam int SETTLE     = 400;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -19,6 +20,8 @@ module sequencer_tb;
 
   int  passed, failed;
   int  cycle;
+  int  since_release;
+  int  suppressed, reported;
   int  unknown_samples, overlaps;
   bit  watching;
   bit  phase_p2;
@@ -32,12 +35,17 @@ module sequencer_tb;
 
   sequencer #(
     .CLAMP_ON(CLAMP_ON), .FLIP_OFF(FLIP_OFF), .FLIP_ON(FLIP_ON),
-    .RELEASE(RELEASE), .SERVO_WAIT(SERVO_WAIT)
+    .RELEASE(RELEASE), .SERVO_WAIT(SERVO_WAIT), .SETTLE(SETTLE)
   ) dut (.*);
 
   // Clock and cycle count
   always #(PERIOD / 2) clk = !clk;
   always @(posedge clk) cycle <= cycle + 1;
+
+  // Count edges since reset release
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) since_release <= 0;
+    else since_release <= since_release + 1;
 
   // Watch for unknown outputs
   always @(negedge clk)
@@ -85,7 +93,7 @@ module sequencer_tb;
                             input int drop_at, input int rise_again, input int drop_again);
     realtime first_edge, detect_edge;
     bit      old_p2, hit_ok, hold_ok, clamp_ok, flip_ok, servo_ok;
-    bit      expect_p1, expect_p2;
+    bit      expect_p1, expect_p2, report;
     int      first_bad;
 
     // Raise disc
@@ -110,13 +118,15 @@ module sequencer_tb;
     first_bad = -1;
     for (int k = 0; k <= RELEASE + 1; k++) begin
       @(negedge clk);
-      if (k == 0)
+      if (k == 0) begin
         detect_cycle = cycle;
+        report = since_release > SETTLE;
+      end
 
       // Compare with the expected levels
       expect_p1 = (k < FLIP_OFF) ? !old_p2 : (k < FLIP_ON) ? 1'b0 : old_p2;
       expect_p2 = (k < FLIP_OFF) ? old_p2 : (k < FLIP_ON) ? 1'b0 : !old_p2;
-      if (hit !== (k == 0)) hit_ok = 1'b0;
+      if (hit !== (k == 0 && report)) hit_ok = 1'b0;
       if (hold !== (k < RELEASE)) hold_ok = 1'b0;
       if (clamp !== (k >= CLAMP_ON && k < RELEASE)) clamp_ok = 1'b0;
       if (flip_p1 !== expect_p1 || flip_p2 !== expect_p2) flip_ok = 1'b0;
@@ -138,7 +148,9 @@ module sequencer_tb;
              label, detect_edge - edge_time, clamp_on_time, flip_time, release_time, phase_p2 + 1);
     if (first_bad >= 0)
       $display("%s: first mismatch at count %0d", label, first_bad);
-    check({label, ": one hit pulse at detection"}, hit_ok);
+    if (report) reported++;
+    else suppressed++;
+    check({label, report ? ": one hit pulse at detection" : ": no hit pulse while settling"}, hit_ok);
     check({label, ": hold from detection to release"}, hold_ok);
     check({label, ": clamp from CLAMP_ON to RELEASE"}, clamp_ok);
     check({label, ": phases open at FLIP_OFF, swap at FLIP_ON"}, flip_ok);
@@ -185,6 +197,12 @@ module sequencer_tb;
     check("outputs known after release", outputs_known());
     repeat (4) @(negedge clk);
     check("idle held over clock edges", idle_levels(1'b0));
+
+    // Sequence a hit while settling, then wait the settling out
+    $display("Settling after reset");
+    follow_hit("hit while settling", $realtime + 8.0, 12, -1, -1);
+    expect_servo_fall("hit while settling", detect_cycle + FLIP_ON);
+    check("settling over by the servo timeout", since_release > SETTLE);
 
     // Sweep the disc edge over the clock period
     $display("Clock phase sweep");
@@ -294,6 +312,8 @@ module sequencer_tb;
 
     // Report
     watching = 1'b0;
+    check($sformatf("hits sequenced but not reported while settling (%0d)", suppressed), suppressed > 0);
+    check($sformatf("hits reported once settled (%0d)", reported), reported > 0);
     check($sformatf("no unknown output after reset (%0d samples)", unknown_samples), unknown_samples == 0);
     check($sformatf("phases never overlap (%0d overlaps)", overlaps), overlaps == 0);
     $display("%0d passed, %0d failed", passed, failed);
