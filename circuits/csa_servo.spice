@@ -1,5 +1,5 @@
 * CSA baseline servo and references
-.subckt csa_servo in csa_out sink_g servo_hold servo_hold_b vbl vrf ib_servo vdd vss
+.subckt csa_servo in csa_out sink_g servo_hold servo_hold_b rst rst_b vbl vrf ib_servo vdd vss
 
 * bias from ib_servo, 0.5/4 fingers at 1.25 uA each
 XMN0 ib_servo ib_servo vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
@@ -63,21 +63,25 @@ XMDUMC dum dum nd vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XMDUM nd nd vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * integrator with a zero
-* Rz is a subthreshold NMOS at Vds = 0, Vt / 4 nA, 2 to 4 MOhm. Its gate
-* sits one replica Vgs above a copy of m, made by the NMOS follower and a
-* matched diode at equal currents, so no bias current reaches the integrator.
-XMPU nu vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNU nu nu vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPN2 n2 vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZF vdd m nf vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMZD1 n2 n2 nf vss sg13_lv_nmos w=2u l=5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNU2 nf nu vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-XMNZB nf nr vss vss sg13_lv_nmos w=8u l=4u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u
-XMNZ4 vzp nr vss vss sg13_lv_nmos w=4u l=4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+* Rz is rhigh, 3 MOhm in four segments. A MOS Rz put 0.4 pA of junction
+* leakage and a follower gate on the held node; poly puts none there.
+XRZ1 sink_g z1 vss rhigh w=0.5u l=254u
+XRZ2 z1 z2 vss rhigh w=0.5u l=254u
+XRZ3 z2 z3 vss rhigh w=0.5u l=254u
+XRZ4 z3 m vss rhigh w=0.5u l=254u
+
+* preset during reset
+* A replica of the sink at 2 nA, four times the largest leakage, sets m while
+* rst is high, so the shaper starts on the side away from the threshold.
+XMNZ2 vzp nr vss vss sg13_lv_nmos w=2u l=4u ng=2 as=0.53p ad=0.38p ps=3.56u pd=2.76u
 XMPD vzp vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPZ vz vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZD2 vz vz n2 vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-XMRZ sink_g vz m vss sg13_lv_nmos w=20u l=2u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+XMPZ vpre vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRS vpre vpre npre vss sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRD vss vss npre vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* minimum gates, whose junctions are most of the held node's leakage
+XPSN m rst vpre vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPSP m rst_b vpre vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * 10 pF cmim, since a MOS capacitor's gate current at this node
 * would need the servo output to hold a steady I*Rz that steps at every hold
 XCS m vss cap_cmim w=81.6u l=81.6u
