@@ -1,0 +1,140 @@
+algflip loops: loop gains of the CSA, the servo and the restorer
+.include strip.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies
+Vvdd vdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+
+* strip, a leakage trim and the CSA's test current
+xstrip in 0 strip
+Iextra 0 in dc 0
+Itest 0 in dc 0 ac 0
+
+* channel blocks as in the channel core, the servo output split from the sink gate
+xbias vdd 0 ib_csa ib_servo ib_shaper ib_blr ib_disc bias
+xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_core vrf csa_vcs csa_vg2 csa_vg3 csa_n1 csa_n3 vdd 0 csa_core
+xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa vdd 0 csa_bias
+xservo in csa_out sink_servo servo_hold servo_hold_b rst rst_b vref vrf ib_servo vdd 0 csa_servo
+xpzc csa_out sh_in vrf vdd 0 pzc
+xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd 0 shaper
+xblr shp_out out hold hold_b vref ib_blr vdd 0 blr
+xdisc out vth disc_o ib_disc vdd 0 disc
+
+* top-level routing as in the channel core
+Cw_in in 0 25f
+Cw_csa_out csa_out 0 15f
+Cw_sh_in sh_in 0 10f
+Cw_shp_out shp_out 0 15f
+Cw_vref vref 0 40f
+
+* servo loop probe, series voltage and shunt current
+* Lbreak and Cbreak open the servo loop at signal frequencies while the CSA loop is measured.
+Vprobe sink_servo probe dc 0 ac 0
+Lbreak probe sink_core 1e-12
+Cbreak sink_core 0 1e-21
+Iprobe 0 sink_core dc 0 ac 0
+
+* restorer test current and the peak detector load
+Iout 0 out dc 0 ac 0
+Cload out 0 0.5p
+
+* idle control lines through 1 kOhm, phase p1 on
+Vhigh line_high 0 {dvdd}
+Rp1 line_high flip_p1 1k
+Rp1b 0 flip_p1_b 1k
+Rp2 0 flip_p2 1k
+Rp2b line_high flip_p2_b 1k
+Rsh 0 servo_hold 1k
+Rshb line_high servo_hold_b 1k
+Rrst 0 rst 1k
+Rrstb line_high rst_b 1k
+Rclamp 0 clamp 1k
+Rclampb line_high clamp_b 1k
+Vhold hold_src 0 dc 0
+Rhold hold_src hold 1k
+Vholdb holdb_src 0 dc {dvdd}
+Rholdb holdb_src hold_b 1k
+
+* threshold DAC, 500 e- below vref at the typical gain
+Evth vth_ref 0 vref 0 1
+Vthoff vth_dac vth_ref dc -22.3m
+Rth vth_dac vth 10k
+
+.option rshunt=5e11
+.nodeset v(xbias.pgate)={vdd-0.5} v(xbias.ngate)=0.31 v(xbias.nsource)=0.07 v(xbias.startup)=0.03
++ v(in)={vdd-0.46} v(csa_out)={vdd-0.46} v(vref)={vdd-0.46} v(xservo.vrep)={vdd-0.46}
++ v(sink_servo)=0.52 v(sink_core)=0.52 v(xservo.o)=0.52 v(xservo.m)=0.52
+
+.control
+* servo loop at 0, 50 pA and 1 nA of leakage, voltage then current injection
+alter iextra dc = -50p
+alter vprobe ac = 1
+ac dec 20 1 10meg
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 1 10meg
+alter iextra dc = 0
+alter iprobe ac = 0
+alter vprobe ac = 1
+ac dec 20 1 10meg
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 1 10meg
+alter iextra dc = 950p
+alter iprobe ac = 0
+alter vprobe ac = 1
+ac dec 20 1 10meg
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 1 10meg
+alter iextra dc = 0
+alter iprobe ac = 0
+
+* combine each pair by the double-injection formula
+let tv = -ac1.v(sink_servo)/ac1.v(sink_core)
+let ti = -ac2.i(vprobe)/(ac2.i(vprobe) + 1)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_servo_0pa.data loop
+let tv = -ac3.v(sink_servo)/ac3.v(sink_core)
+let ti = -ac4.i(vprobe)/(ac4.i(vprobe) + 1)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_servo_50pa.data loop
+let tv = -ac5.v(sink_servo)/ac5.v(sink_core)
+let ti = -ac6.i(vprobe)/(ac6.i(vprobe) + 1)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_servo_1na.data loop
+
+* CSA loop from its closed-loop transimpedance
+* The loop closes inside the drawn core, so it is not broken. With the servo loop
+* open at signal frequencies, Rf and Cf are fitted at 1 kHz, where the loop gain
+* is near its DC value, and the transimpedance against theirs gives A = T/(1 + T).
+* The fit carries 1e-9 more so that A never reaches 1.
+alter lbreak = 1e12
+alter cbreak = 1
+alter itest ac = 1
+ac dec 20 100 1g
+alter itest ac = 0
+alter lbreak = 1e-12
+alter cbreak = 1e-21
+let feedback = -1/v(csa_out)[20]*(1 + 1e-9)
+let conductance = real(feedback)
+let capacitance = imag(feedback)/(2*pi*frequency[20])
+let ideal = -1/(conductance + j(2*pi*frequency*capacitance))
+let ratio = v(csa_out)/ideal
+let loop = ratio/(1 - ratio)
+let cf_ff = capacitance*1e15
+let rf_gohm = 1/conductance*1e-9
+print cf_ff rf_gohm
+wrdata loop_csa.data loop
+
+* restorer loop from the impedance at out with and without its transconductor
+alter iout ac = 1
+ac dec 20 1 10meg
+alter vhold dc = $&ac8.v(line_high)[0]
+alter vholdb dc = 0
+ac dec 20 1 10meg
+let loop = ac9.v(out)/ac8.v(out) - 1
+wrdata loop_blr.data loop
+.endc
+.end
