@@ -50,13 +50,11 @@ XMCB o xa ob vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output steering
 * The output current goes to a dummy diode stack while held, so the tail never switches.
-XTRN o servo_hold_b sink_g vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XTRP o servo_hold sink_g vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Only one minimum NMOS touches sink_g. Its overlap tunnelling is the held node's largest leak,
+* and a PMOS beside it, or a dummy, adds more than its charge injection would cost.
+XTRN o servo_hold_b sink_g vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTHN o servo_hold dum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTHP o servo_hold_b dum vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* half-size dummies on the sink_g side cancel the run switch's injection
-XDRN sink_g servo_hold sink_g vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XDRP sink_g servo_hold_b sink_g vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * dummy stack near the sink_g level, 50 nA
 XMPDUM dum vbp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDUMC dum dum nd vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -78,9 +76,8 @@ XMPD vzp vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMPZ vpre vzp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRS vpre vpre npre vss sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMRD vss vss npre vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum gates, whose junctions are most of the held node's leakage
+* one minimum NMOS, for the same reason
 XPSN m rst vpre vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XPSP m rst_b vpre vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * 10 pF cmim, since a MOS capacitor's gate current at this node
 * would need the servo output to hold a steady I*Rz that steps at every hold
