@@ -45,34 +45,57 @@ Cload out 0 0.5p
 
 * start every loop near its solution, since the servo gain defeats gmin stepping;
 * 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
+* The control section retries with other guesses for in and the sink gate until the
+* operating point is that of a working CSA.
 .option rshunt=5e11
+.param guess_in=0.46 guess_sink=0.52
 .nodeset v(xdut.xbias.pgate)={vdd-0.5} v(xdut.xbias.ngate)=0.31 v(xdut.xbias.nsource)=0.07 v(xdut.xbias.startup)=0.03
-+ v(in)={vdd-0.46} v(xdut.csa_out)={vdd-0.46} v(vref)={vdd-0.46} v(xdut.xservo.vrep)={vdd-0.46}
++ v(in)={vdd-guess_in} v(xdut.csa_out)={vdd-guess_in} v(vref)={vdd-guess_in} v(xdut.xservo.vrep)={vdd-guess_in}
 + v(xdut.vrf)={vdd-0.65} v(xdut.csa_n1)={vdd-0.2} v(xdut.xcsabias.vref1)={vdd-0.2} v(xdut.csa_vg2)={vdd-0.8}
 + v(xdut.xcsabias.vcp)={vdd-0.75} v(xdut.xcsabias.s1)={vdd-0.55} v(xdut.xcsabias.na)={vdd-0.16} v(xdut.csa_vg3)=0.72
 + v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xservo.tail)={vdd-0.11}
-+ v(xdut.sink_g)=0.52 v(xdut.xservo.o)=0.52 v(xdut.xservo.m)=0.52
++ v(xdut.sink_g)={guess_sink} v(xdut.xservo.o)={guess_sink} v(xdut.xservo.m)={guess_sink}
 + v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
 
 .control
 save v(xdut.csa_out) v(in)
-tran 2n 7.2u
 
-* preset sentinels so that a failed measurement cannot leave a stale value
-let before1 = 1e6
-let after1 = -1e6
-let before2 = 1e6
-let after2 = -1e6
-let hit1 = 1e6
-let hit2 = 1e6
+* find a working operating point, then run the two flips
+* A start is taken once csa_out sits within 5 mV of in before the first hit.
+set guess_in = ( 0.46 0.46 0.49 0.42 0.49 0.42 0.46 0.49 0.42 )
+set guess_sink = ( 0.52 0.6 0.6 0.47 0.47 0.6 0.47 0.52 0.52 )
+set started = 0
+foreach try 1 2 3 4 5 6 7 8 9
+  if $started = 0
+    alterparam guess_in = $guess_in[$try]
+    alterparam guess_sink = $guess_sink[$try]
+    reset
+    tran 2n 7.2u
 
-* measure the baseline before each hit and after each flip
-meas tran before1 avg v(xdut.csa_out) from=0.70u to=0.95u
-meas tran after1 avg v(xdut.csa_out) from=3.0u to=3.5u
-meas tran before2 avg v(xdut.csa_out) from=4.2u to=4.45u
-meas tran after2 avg v(xdut.csa_out) from=6.5u to=7.0u
-meas tran hit1 min v(xdut.csa_out) from=1.5u to=2.2u
-meas tran hit2 min v(xdut.csa_out) from=5.0u to=5.7u
+    * preset sentinels so that a failed measurement cannot leave a stale value
+    let before1 = 1e6
+    let after1 = -1e6
+    let before2 = 1e6
+    let after2 = -1e6
+    let hit1 = 1e6
+    let hit2 = 1e6
+    let in_before = -1e6
+
+    * measure the baseline before each hit and after each flip
+    meas tran before1 avg v(xdut.csa_out) from=0.70u to=0.95u
+    meas tran in_before avg v(in) from=0.70u to=0.95u
+    meas tran after1 avg v(xdut.csa_out) from=3.0u to=3.5u
+    meas tran before2 avg v(xdut.csa_out) from=4.2u to=4.45u
+    meas tran after2 avg v(xdut.csa_out) from=6.5u to=7.0u
+    meas tran hit1 min v(xdut.csa_out) from=1.5u to=2.2u
+    meas tran hit2 min v(xdut.csa_out) from=5.0u to=5.7u
+    if abs(before1 - in_before) < 5m
+      set started = 1
+    else
+      echo "jump: start $try left csa_out at $&before1 V against in at $&in_before V"
+    end
+  end
+end
 
 * report both jumps and the worse magnitude
 let jump1_mv = (after1 - before1) * 1000

@@ -62,79 +62,94 @@ Vthoff vth_dac vth_ref dc -22.3m
 Rth vth_dac vth 10k
 
 .option rshunt=5e11
+.param guess_in=0.46 guess_sink=0.52
 .nodeset v(xbias.pgate)={vdd-0.5} v(xbias.ngate)=0.31 v(xbias.nsource)=0.07 v(xbias.startup)=0.03
-+ v(in)={vdd-0.46} v(csa_out)={vdd-0.46} v(vref)={vdd-0.46} v(xservo.vrep)={vdd-0.46}
-+ v(sink_servo)=0.52 v(sink_core)=0.52 v(xservo.o)=0.52 v(xservo.m)=0.52
++ v(in)={vdd-guess_in} v(csa_out)={vdd-guess_in} v(vref)={vdd-guess_in} v(xservo.vrep)={vdd-guess_in}
++ v(sink_servo)={guess_sink} v(sink_core)={guess_sink} v(xservo.o)={guess_sink} v(xservo.m)={guess_sink}
 
 .control
-* servo loop at 0, 50 pA and 1 nA of leakage, voltage then current injection
-alter iextra dc = -50p
-alter vprobe ac = 1
-ac dec 20 1 10meg
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 20 1 10meg
-alter iextra dc = 0
-alter iprobe ac = 0
-alter vprobe ac = 1
-ac dec 20 1 10meg
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 20 1 10meg
-alter iextra dc = 950p
-alter iprobe ac = 0
-alter vprobe ac = 1
-ac dec 20 1 10meg
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 20 1 10meg
-alter iextra dc = 0
-alter iprobe ac = 0
+* each loop from a working operating point
+* A start is taken once csa_out sits within 5 mV of in, and reset undoes every alter.
+* The servo loop is taken at
+* 0, 50 pA and 1 nA of leakage, then the CSA and the restorer at 50 pA.
+set leakages = ( -50p 0 950p 0 0 )
+set cases = ( servo_0pa servo_50pa servo_1na csa blr )
+foreach case 1 2 3 4 5
+  set started = 0
+  foreach sink_guess 0.52 0.6 0.47 0.56 0.65 0.7
+    foreach in_guess 0.46 0.49 0.42 0.52
+      if $started = 0
+        alterparam guess_in = $in_guess
+        alterparam guess_sink = $sink_guess
+        reset
+        alter iextra dc = $leakages[$case]
+        op
+        if abs(v(csa_out) - v(in)) < 5m
+          set started = 1
+        else
+          echo "loops: $cases[$case] start from $in_guess and $sink_guess left csa_out at $&v(csa_out) V against in at $&v(in) V"
+        end
+      end
+    end
+  end
+  if $started = 0
+    echo "loops: $cases[$case] has no working operating point, no figure"
+  end
 
-* combine each pair by the double-injection formula
-let tv = -ac1.v(sink_servo)/ac1.v(sink_core)
-let ti = -ac2.i(vprobe)/(ac2.i(vprobe) + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_servo_0pa.data loop
-let tv = -ac3.v(sink_servo)/ac3.v(sink_core)
-let ti = -ac4.i(vprobe)/(ac4.i(vprobe) + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_servo_50pa.data loop
-let tv = -ac5.v(sink_servo)/ac5.v(sink_core)
-let ti = -ac6.i(vprobe)/(ac6.i(vprobe) + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_servo_1na.data loop
+  * servo loop, voltage then current injection, combined
+  if $started = 1 and $case < 4
+    alter vprobe ac = 1
+    ac dec 20 1 10meg
+    set voltage_run = $curplot
+    alter vprobe ac = 0
+    alter iprobe ac = 1
+    ac dec 20 1 10meg
+    set current_run = $curplot
+    alter iprobe ac = 0
+    let tv = -{$voltage_run}.v(sink_servo)/{$voltage_run}.v(sink_core)
+    let ti = -{$current_run}.i(vprobe)/({$current_run}.i(vprobe) + 1)
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    wrdata loop_$cases[$case].data loop
+  end
 
-* CSA loop from its closed-loop transimpedance
-* The loop closes inside the drawn core, so it is not broken. With the servo loop
-* open at signal frequencies, Rf and Cf are fitted at 1 kHz, where the loop gain
-* is near its DC value, and the transimpedance against theirs gives A = T/(1 + T).
-* The fit carries 1e-9 more so that A never reaches 1.
-alter lbreak = 1e12
-alter cbreak = 1
-alter itest ac = 1
-ac dec 20 100 1g
-alter itest ac = 0
-alter lbreak = 1e-12
-alter cbreak = 1e-21
-let feedback = -1/v(csa_out)[20]*(1 + 1e-9)
-let conductance = real(feedback)
-let capacitance = imag(feedback)/(2*pi*frequency[20])
-let ideal = -1/(conductance + j(2*pi*frequency*capacitance))
-let ratio = v(csa_out)/ideal
-let loop = ratio/(1 - ratio)
-let cf_ff = capacitance*1e15
-let rf_gohm = 1/conductance*1e-9
-print cf_ff rf_gohm
-wrdata loop_csa.data loop
+  * CSA loop from its closed-loop transimpedance
+  * The loop closes inside the drawn core, so it is not broken. With the servo loop
+  * open at signal frequencies, Rf and Cf are fitted at 1 kHz, where the loop gain
+  * is near its DC value, and the transimpedance against theirs gives A = T/(1 + T).
+  * The fit carries 1e-9 more so that A never reaches 1.
+  if $started = 1 and $case = 4
+    alter lbreak = 1e12
+    alter cbreak = 1
+    alter itest ac = 1
+    ac dec 20 100 1g
+    alter itest ac = 0
+    alter lbreak = 1e-12
+    alter cbreak = 1e-21
+    let feedback = -1/v(csa_out)[20]*(1 + 1e-9)
+    let conductance = real(feedback)
+    let capacitance = imag(feedback)/(2*pi*frequency[20])
+    let ideal = -1/(conductance + j(2*pi*frequency*capacitance))
+    let ratio = v(csa_out)/ideal
+    let loop = ratio/(1 - ratio)
+    let cf_ff = capacitance*1e15
+    let rf_gohm = 1/conductance*1e-9
+    print cf_ff rf_gohm
+    wrdata loop_csa.data loop
+  end
 
-* restorer loop from the impedance at out with and without its transconductor
-alter iout ac = 1
-ac dec 20 1 10meg
-alter vhold dc = $&ac8.v(line_high)[0]
-alter vholdb dc = 0
-ac dec 20 1 10meg
-let loop = ac9.v(out)/ac8.v(out) - 1
-wrdata loop_blr.data loop
+  * restorer loop from the impedance at out with and without its transconductor
+  if $started = 1 and $case = 5
+    alter iout ac = 1
+    ac dec 20 1 10meg
+    set closed_run = $curplot
+    alter vhold dc = $&v(line_high)[0]
+    alter vholdb dc = 0
+    ac dec 20 1 10meg
+    set open_run = $curplot
+    alter iout ac = 0
+    let loop = {$open_run}.v(out)/{$closed_run}.v(out) - 1
+    wrdata loop_blr.data loop
+  end
+end
 .endc
 .end

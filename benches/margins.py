@@ -50,11 +50,13 @@ def main():
     """Print each loop's margin and the worst of each group."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     groups = {}
+    printed = set()
     for name in sys.argv[1:]:
         group, _, case = name.partition(":")
         margin = phase_margin(read_table(os.path.join(folder, f"loop_{case or group}.data")))
-        if case:
+        if case and case not in printed:
             print(f"pm_{case}_deg = {margin:.2f}")
+            printed.add(case)
         groups.setdefault(group, []).append(margin)
     for group, margins in groups.items():
         print(f"pm_{group}_deg = {min(margins):.2f}")

@@ -100,3 +100,149 @@ that test is not built yet, the row says so, and the missing part is listed in `
      - hides a count miss
      - The chain bench clocks the sequencer at 39.5 MHz.
      - chain bench, each detection delay in its log.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as a whole and its pulse and chain benches were run again at typ, and the plan
+was revised. A second review of the revised plan added R25 to R29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R15
+     - The bias reference's noise reached the CSA current source through a 46-to-1 mirror and gave about
+       1,100 of the 1,235 e⁻ at typ, and the booster's reference a few hundred more.
+     - blocks enc
+     - The current source gate and the booster references are filtered below 1 kHz, with a bypass
+       during reset and power-on.
+     - pulse bench, each block's share of the noise in its log.
+   * - R16
+     - The servo's 6/20 µm sense pair on ``in`` added about 170 e⁻, mostly its gate current's shot noise.
+     - blocks enc
+     - A sense device on ``in`` with little gate area, its share below 10 e⁻.
+     - pulse bench log, the servo's share.
+   * - R17
+     - The sg13_lv PMOS leaks 1.2 to 2.6 pA/µm² through its gate, and with flicker noise M1 alone comes
+       to about 96 e⁻ at best.
+     - blocks enc, probably out of reach
+     - Three recorded attempts at 80 e⁻, then the best design with its figure in pending.
+     - pulse bench at every corner, the attempts in the design notes.
+   * - R18
+     - The design notes said that the kit's model gives no shot noise for the gate current, while the
+       pulse log lists M1's gate-current terms at about 51 e⁻.
+     - wrong note
+     - The note is corrected.
+     - pulse bench log.
+   * - R19
+     - The threshold of vref − 27.5 mV assumed 55 µV/e⁻, so it sat at 615 to 724 e⁻ and one 1,100 e⁻ hit
+       was missed at the slow corners.
+     - blocks count
+     - The pin is set once, to 500 e⁻ at the typical gain, and the gain is held within ±10%.
+     - chain bench ``hits`` at every corner, pulse bench ``gain_uv_per_e``.
+   * - R20
+     - A 1,100 e⁻ hit at typ was released only 41 to 92 ns before the next hit.
+     - blocks count at slow corners
+     - Every release at least 100 ns before the next hit.
+     - chain log, each release against the next hit.
+   * - R21
+     - After each release ``shp_out`` sat 5.5 mV high for about 1 µs and ``out`` crept up 9 mV over the
+       train, so the first peak came 4% above the rest.
+     - blocks pileup
+     - The release leaves the shaper within 1 mV of its rest level.
+     - chain log, the level each clamp leaves and the baseline before each hit.
+   * - R22
+     - The chain bench took 1,296 s at typ, because the clock pin's 1.25 ps node set the time step.
+     - blocks CI on 2 cores
+     - A clock with a real driver's edge, every bench within 10 minutes a run.
+     - each bench's time in the run log.
+   * - R23
+     - The jump bench fed the CSA and servo from ideal currents and held ``sh_in`` with an ideal
+       follower.
+     - hides a miss
+     - The jump bench runs the channel core with its bias block, shaper and line drivers.
+     - jump bench.
+   * - R24
+     - The pulse bench did not reach its operating point at slow_cold, and two slow_cold jump samples
+       failed theirs.
+     - hides a miss
+     - Nodesets only on nets outside the drawn core, on the bias block's nodes and on the servo.
+     - pulse and jump benches at every corner and sample.
+   * - R25
+     - A MOS servo capacitor's gate current would move the held sink by tens of pA within 30 µs, and the
+       hold limit counted no gate tunnelling.
+     - blocks count in use
+     - A cmim, a poly zero resistor, and one minimum NMOS switch on each side of the held node with no
+       dummy there.
+     - hold bench ``drift_pa_per_s`` at every corner (row ``hold_drift``).
+   * - R26
+     - The corners spread tp from 0.813 to 1.215 times typical, so the window holds only for a typical
+       tp of 0.98 to 1.03 µs.
+     - blocks peaking
+     - τ is set for a typical tp near 1.0 µs, and no peaking-time attempt is made on the noise.
+     - pulse bench ``peaking_us`` at every corner.
+   * - R27
+     - A bias filter below 1 kHz settles in at least 350 µs, against the 20 µs start-up row.
+     - blocks startup
+     - A bypass switch across each pseudo-resistor during reset and a short power-on interval.
+     - startup bench ``settle_us``.
+   * - R28
+     - A settling phase that ignores ``disc`` lets hits at 500 kcps go unflipped, and the servo learns
+       them as leakage.
+     - hides a count miss in use
+     - During the settling phase every edge still clamps, flips and holds, and only ``hit`` is
+       suppressed.
+     - sequencer testbench, the hit while settling and the hits after it.
+   * - R29
+     - The chain bench, a start-up bench of the whole channel, 80 mismatch runs and the faults did not
+       fit 120 minutes on 2 cores.
+     - blocks CI
+     - Start-up judged on the bias block alone, the restorer's recovery on the output stage alone, and
+       every bench within 10 minutes.
+     - each bench's time in the run log.
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan. Each was run on the shortest bench that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At power-up the restorer's coupling capacitor is empty, so ``out`` starts 50 to 86 mV below
+       ``vbl``, past the threshold and past the restorer's own comparator, and the channel never counts.
+     - blocks count after power-up
+     - The coupling capacitor is shorted during reset, and the restorer's timer re-enables it after a
+       long busy state.
+     - recovery bench from an empty capacitor at every corner.
+   * - C2
+     - The clamp release samples the wideband noise of ``csa_out``, which the next hit carries as a
+       random step, and ``.noise`` with static lines leaves it out.
+     - degrades enc
+     - The pulse bench adds the sampled term to ``enc_e``, and the release is made in two steps.
+     - pulse bench, the release term in its log.
+   * - C3
+     - At 500 kcps the servo stays held, so the drift of the held node moves the shaper's baseline.
+     - blocks count in use
+     - The held node's leakage is cut to the hold row's budget (R25).
+     - hold bench, row ``hold_drift``.
+   * - C4
+     - After reset the servo has integrated its own offset, and for one sign the strip leakage alone
+       fires the discriminator, which renews ``servo_hold`` for ever.
+     - blocks count after reset
+     - The servo's integrator is preset during reset so that the sink starts at 2 nA, and the
+       sequencer suppresses ``hit`` for a settling time while still sequencing every edge (R28).
+     - preset bench at every corner (row ``preset_margin``), sequencer testbench.
