@@ -1,16 +1,24 @@
 # algflip build and test
 
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test tests signoff clean
+.PHONY: all typ test tests signoff layout clean
 
 all: typ
 
 include rtl/build.mk
 
+# Draw the CSA core with the kit's PCells
+layout: build/gds/csa_core.gds
+
+build/gds/csa_core.gds: layout/csa_core.py circuits/csa_core.spice
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/csa_core.py $@
+
 # Run the main benches at typ
-typ: build/sequencer.vvp
+typ: build/sequencer.vvp build/gds/csa_core.gds
 	$(SIGNOFF) sim signoff/algflip.toml pulse chain --corner typ --out build/typ
 	cp build/typ/spec/table.md build/results_typ.md
 	cat build/results_typ.md
@@ -21,7 +29,7 @@ test: tests signoff
 tests: build/sequencer.vvp
 	tests/run
 
-signoff: build/sequencer.vvp
+signoff: build/sequencer.vvp build/gds/csa_core.gds
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:

@@ -42,13 +42,4 @@ XMRF csa_out vrf in vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.
 XMSK in sink_g ns vss sg13_lv_nmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSD vss vss ns vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* estimated wire loads
-CWIN in vss 20f
-CWOUT csa_out vss 20f
-CWB1 b1 vss 0.3f
-CWB2 b2 vss 0.3f
-CWP1 flip_p1 vss 5f
-CWP1B flip_p1_b vss 5f
-CWP2 flip_p2 vss 5f
-CWP2B flip_p2_b vss 5f
 .ends csa_core
