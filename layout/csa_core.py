@@ -72,13 +72,18 @@ def label(layer, text, x, y):
 
 
 # draw a via stack centred on x, y between two metals
-def via(x, y, lower, upper):
+# A flat stack keeps its Metal2 to Metal4 pads 0.29 um high (0.5 um wide for
+# their minimum area), so it fits between tracks 0.5 um apart.
+def via(x, y, lower, upper, flat=False):
     first, last = METALS.index(lower), METALS.index(upper)
     for k in range(first, last + 1):
         metal = METALS[k]
         half = {"Metal1": 0.155, "TopMetal1": 0.82}.get(metal, 0.195)
         if metal == "Metal5" and last == METALS.index("TopMetal1"):
             half = 0.31
+        if flat and metal in ("Metal2", "Metal3", "Metal4") and first < k < last:
+            box(metal, x - 0.25, y - 0.145, x + 0.25, y + 0.145)
+            continue
         box(metal, x - half, y - half, x + half, y + half)
     for k in range(first, last):
         half = 0.21 if CUTS[k] == "TopVia1" else 0.095
@@ -308,9 +313,9 @@ wire("Metal3", ptap3[0], 0.6, ptap3[0], ptap3[1], width=0.8)
 
 print("csa_core layout: placing the flip gates and the feedback capacitor")
 
-# flip gates, one NMOS and one PMOS chain: out b1 in b2 out
-# Each chain is one active strip with four gates. The in-side gates (S1, S4) sit
-# mirrored about in, and the phases alternate p2 p1 p2 p1 along the chain.
+# flip gates, one NMOS and one PMOS chain: out b2 in b1 out
+# Each chain is one active strip with four gates. The in-side gates (S4, S1) sit
+# mirrored about in, and the phases alternate p1 p2 p1 p2 along the chain.
 ys = 24.0
 xs = 5.0
 for name in ["XS1N", "XS2N", "XS3N", "XS4N", "XS1P", "XS2P", "XS3P", "XS4P"]:
@@ -318,17 +323,17 @@ for name in ["XS1N", "XS2N", "XS3N", "XS4N", "XS1P", "XS2P", "XS3P", "XS4P"]:
         raise SystemExit("csa_core layout: the flip gates must share one size")
 w, l, _ = size("XS1N")
 chain_n = Mos("nmos", 4 * w, l, 4, xs, ys)
-chain_p = Mos("pmos", 4 * w, l, 4, xs, ys + 3.0)
-nets = ["out", "b1", "in", "b2", "out"]
-phase = ["p2", "p1", "p2", "p1"]
+chain_p = Mos("pmos", 4 * w, l, 4, xs, ys + 1.8)
+nets = ["out", "b2", "in", "b1", "out"]
+phase = ["p1", "p2", "p1", "p2"]
 
-# tie each NMOS strip to the PMOS strip above it
-for k in range(5):
+# tie the in and out strips of the two chains on Metal1
+for k in (0, 2, 4):
     s, t = chain_n.strips[k], chain_p.strips[k]
     box("Metal1", s.left, s.bottom, s.right, t.top)
 
 # take the gates out to the control lines, NMOS below and PMOS above
-control_y = {"p1": ys - 1.0, "p2": ys - 1.6, "p1_b": chain_p.top + 1.0, "p2_b": chain_p.top + 1.6}
+control_y = {"p1": ys - 1.3, "p2": ys - 1.9, "p1_b": chain_p.top + 1.3, "p2_b": chain_p.top + 1.9}
 for chain, suffix, sign in [(chain_n, "", -1), (chain_p, "_b", 1)]:
     edge = chain.bottom if sign < 0 else chain.top
     for k, g in enumerate(chain.gates):
@@ -362,58 +367,74 @@ wire("Metal3", 0.7, nt[1], nt[0], nt[1], width=0.4)
 wire("Metal3", 0.7, nt[1], 0.7, rail_top - 0.5, width=0.8)
 via(0.7, rail_top - 0.5, "Metal1", "Metal3")
 
-# channel tracks between the chains
-track = {"out": ys + 0.75, "b2": ys + 1.35, "b1": ys + 1.95, "in": ys + 2.55}
+# Shield each chain from its control lines with a supply strip on Metal2, bent
+# round the line ends. Without it the nearer control line sees the in and out
+# strips through the gaps between the gate pads, about 50 aF more than the
+# farther line, so the flip left a charge on in.
+shield_right = chain_n.active.right + 0.32
+box("Metal2", pt[0], ys - 0.85, shield_right, ys - 0.5)
+box("Metal2", pt[0] - 0.195, ys - 0.85, pt[0] + 0.195, pt[1])
+box("Metal2", shield_right - 0.3, control_y["p2"] - 0.3, shield_right, ys - 0.5)
+box("Metal2", nt[0], chain_p.top + 0.5, shield_right, chain_p.top + 0.85)
+box("Metal2", nt[0] - 0.195, nt[1], nt[0] + 0.195, chain_p.top + 0.85)
+box("Metal2", shield_right - 0.3, chain_p.top + 0.5, shield_right, control_y["p2_b"] + 0.3)
+
+# In and out run on Metal2 between the chains. The plate pads are joined on
+# Metal3 instead, since Metal1 strips beside the in and out strips gave each
+# plate about 0.3 fF. b2 leaves on Metal4 along the NMOS chain, b1 on Metal3
+# along the PMOS chain.
+track = {"out": ys + 0.75, "in": ys + 1.35,
+         "b2": chain_n.active.center().y, "b1": chain_p.active.center().y}
 for k, net in enumerate(nets):
-    via(chain_n.x(k), track[net], "Metal1", "Metal2")
-jog_x = chain_n.active.right + 1.8
+    if net in ("in", "out"):
+        via(chain_n.x(k), track[net], "Metal1", "Metal2")
+for k in (1, 3):
+    via(chain_n.x(k), track["b2"], "Metal1", "Metal3", flat=True)
+    via(chain_n.x(k), track["b1"], "Metal1", "Metal3", flat=True)
+    wire("Metal3", chain_n.x(k), track["b2"], chain_n.x(k), track["b1"])
+via(chain_n.x(1), track["b2"], "Metal3", "Metal4")
+jog_x = chain_n.x(4) + 1.0
 wire("Metal2", chain_n.x(0), track["out"], jog_x, track["out"])
 wire("Metal2", chain_n.x(2), track["in"], jog_x, track["in"])
 
-# feedback capacitor halves, mirrored about the gap between them
+# Feedback capacitor halves, mirror images with the feedback resistor and the
+# sink between them. Facing plates 3 um apart still coupled 0.2 fF between b1
+# and in, so the halves sit about 14 um apart.
 w, l = microns(devices["XCB"]["w"]), microns(devices["XCB"]["l"])
 cap = pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"})
-x_cb, y_cb = jog_x + 3.1, ys + 0.55
-x_ca = x_cb + w + 1.6
-axis = (x_cb + w + x_ca) / 2
+x_cb, y_cb = jog_x + 2.9, track["b1"] - (l - 1.04)
 top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(x_cb, y_cb)))
-top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(x_ca, y_cb)))
-out_y = ys - 0.4
-in_y_r = y_cb + l + 0.95
+out_y = y_cb - 0.6 - 1.5
+in_y_r = y_cb + l + 0.6 + 1.9
 wire("Metal2", jog_x, track["out"], jog_x, out_y)
 wire("Metal2", jog_x, track["in"], jog_x, in_y_r)
 
 
-# top plate stack at the outer side of a half (sign -1 left, +1 right of the half)
-def plate_vias(x_mim, sign):
+# plate stacks at the outer side of a half (sign -1 left, +1 right of the half)
+def plate_vias(x_mim, sign, top_from, bottom_from):
     edge = x_mim if sign < 0 else x_mim + w
     top_x = edge + sign * (0.6 + 0.25 + 0.31)
     top_y = y_cb + l - 1.04
     box("Metal5", top_x - 0.31, top_y - 0.31, top_x + 0.31, top_y + 0.31)
-    via(top_x, top_y, "Metal2", "TopMetal1")
+    via(top_x, top_y, top_from, "TopMetal1")
     box("TopMetal1", top_x, top_y - 0.82, edge - sign * 0.5, top_y + 0.82)
     bottom_x = edge + sign * 2.0
     bottom_y = track["b2"]
-    via(bottom_x, bottom_y, "Metal2", "Metal5")
+    via(bottom_x, bottom_y, bottom_from, "Metal5")
     box("Metal5", bottom_x, bottom_y - 0.195, edge - sign * 0.5, bottom_y + 0.195)
     return (top_x, top_y), (bottom_x, bottom_y)
 
 
-(b1_x, b1_y), (b2_x, b2_y) = plate_vias(x_cb, -1)
-(ca_in_x, ca_in_y), (ca_out_x, ca_out_y) = plate_vias(x_ca, 1)
-wire("Metal2", chain_n.x(1), track["b1"], b1_x, track["b1"])
-wire("Metal2", b1_x, track["b1"], b1_x, b1_y)
-wire("Metal2", chain_n.x(3), track["b2"], b2_x, track["b2"])
-wire("Metal2", ca_in_x, ca_in_y, ca_in_x, in_y_r)
-wire("Metal2", ca_out_x, ca_out_y, ca_out_x, out_y)
+(b1_x, b1_y), (b2_x, b2_y) = plate_vias(x_cb, -1, "Metal3", "Metal4")
+wire("Metal3", chain_n.x(3), track["b1"], b1_x, track["b1"])
+wire("Metal4", chain_n.x(1), track["b2"], b2_x, track["b2"])
 
 print("csa_core layout: placing the feedback resistor and the leakage sink")
 
 # feedback device MRF between in and out
-mrf = small("XMRF", "pmos", ca_out_x + 1.8, ys + 3.9, "bottom")
+x_small = x_cb + w + 0.6 + 1.8
+mrf = small("XMRF", "pmos", x_small, ys + 3.9, "bottom")
 via(mrf.pad[0], mrf.pad[1], "Metal1", "Metal2")
-wire("Metal2", mrf.pad[0], mrf.pad[1], mrf.pad[0] - 2.4, mrf.pad[1])
-label("Metal2", "vrf", mrf.pad[0] - 2.3, mrf.pad[1])
 box("Metal1", mrf.strips[0].left, mrf.strips[0].bottom, mrf.strips[0].right, in_y_r)
 via(mrf.x(0), in_y_r, "Metal1", "Metal2")
 box("Metal1", mrf.strips[1].left, out_y, mrf.strips[1].right, mrf.strips[1].top)
@@ -422,16 +443,11 @@ via(mrf.x(1), out_y, "Metal1", "Metal2")
 # sink MSK, in at its right end, ns at its left end
 msk = small("XMSK", "nmos", mrf.active.right + 1.3, ys + 3.9, "top")
 via(msk.pad[0], msk.pad[1], "Metal1", "Metal2")
-wire("Metal2", msk.pad[0], msk.pad[1], msk.pad[0] + 4.1, msk.pad[1])
-label("Metal2", "sink_g", msk.pad[0] + 4.0, msk.pad[1])
 box("Metal1", msk.strips[1].left, msk.strips[1].bottom, msk.strips[1].right, in_y_r)
 via(msk.x(1), in_y_r, "Metal1", "Metal2")
-wire("Metal2", jog_x, in_y_r, msk.x(1), in_y_r)
-label("Metal2", "in", (jog_x + x_cb) / 2 + 2.0, in_y_r)
 
 # PMOS diode MSD under them, ns at its left end, gate and drain to vss at its right end
 msd = small("XMSD", "pmos", mrf.active.left, ys + 1.0, "bottom", pad_at="right")
-
 ns_y = ys + 2.6
 box("Metal1", msd.strips[0].left, msd.strips[0].bottom, msd.strips[0].right, ns_y)
 via(msd.x(0), ns_y, "Metal1", "Metal2")
@@ -453,21 +469,41 @@ via(well_tap[0], well_tap[1], "Metal1", "Metal4")
 via(well_tap[0], rail_top - 0.5, "Metal1", "Metal4")
 wire("Metal4", well_tap[0], well_tap[1], well_tap[0], rail_top - 0.5, width=0.8)
 
-# substrate tap of MSK, and the vss strap on Metal3 that serves both
+# substrate tap of MSK, and a vss strap on Metal3 down to the rail
 sink_tap = tap("ptap1", msk.active.left + 1.0, msk.bottom - 1.45)
-vss_x = plate_left - 1.25
+vss_x = well_tap[0] + 1.5
 via(sink_tap[0], sink_tap[1], "Metal1", "Metal3")
 wire("Metal3", sink_tap[0], sink_tap[1], vss_x, sink_tap[1], width=0.4)
 wire("Metal3", msd.x(1), msd.pad[1], vss_x, msd.pad[1], width=0.4)
 via(vss_x, 0.6, "Metal1", "Metal3")
 wire("Metal3", vss_x, 0.6, vss_x, sink_tap[1], width=0.8)
 
+# bias lines of MRF and MSK, up past the input line on Metal3
+bias_y = in_y_r + 1.2
+via(mrf.pad[0], mrf.pad[1], "Metal2", "Metal3")
+wire("Metal3", mrf.pad[0], mrf.pad[1], mrf.pad[0], bias_y)
+label("Metal3", "vrf", mrf.pad[0], bias_y)
+wire("Metal2", msk.pad[0], msk.pad[1], msk.pad[0] + 2.0, msk.pad[1])
+wire("Metal2", msk.pad[0] + 2.0, msk.pad[1], msk.pad[0] + 2.0, msk.pad[1] + 0.1)
+label("Metal2", "sink_g", msk.pad[0] + 1.9, msk.pad[1])
+
+# fixed half CA beyond the small devices, its stacks on its outer side
+x_ca = vss_x + 1.6 + 0.6
+top.insert(pya.DCellInstArray(cap.cell_index(), pya.DTrans(x_ca, y_cb)))
+(ca_in_x, ca_in_y), (ca_out_x, ca_out_y) = plate_vias(x_ca, 1, "Metal2", "Metal2")
+wire("Metal2", ca_in_x, ca_in_y, ca_in_x, in_y_r)
+wire("Metal2", ca_out_x, ca_out_y, ca_out_x, out_y)
+wire("Metal2", jog_x, in_y_r, ca_in_x, in_y_r)
+label("Metal2", "in", (jog_x + x_cb) / 2 + 2.0, in_y_r)
+if ca_out_x + 0.5 > plate_left:
+    raise SystemExit(f"csa_core layout: CA at {x_ca:.2f} runs into the cascodes")
+
 # output line to the cascodes, and the input riser to the M1 gate bar
 wire("Metal2", jog_x, out_y, plate_left + 0.15, out_y)
 wire("Metal2", plate_left + 0.15, out_y, plate_left + 0.15, (out_plate_bottom + out_plate_top) / 2)
 via(plate_left + 0.15, (out_plate_bottom + out_plate_top) / 2, "Metal1", "Metal2")
 label("Metal2", "csa_out", (ca_out_x + plate_left) / 2, out_y)
-riser_x = (x_ca + axis) / 2
+riser_x = ca_in_x
 via(riser_x, in_y_r, "Metal2", "Metal3")
 via(riser_x, in_y, "Metal1", "Metal3")
 wire("Metal3", riser_x, in_y_r, riser_x, in_y)
