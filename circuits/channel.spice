@@ -37,7 +37,7 @@ xrstb rst_b ctl_rst_n dvdd vss sg13g2_buf_1
 xdiscbuf disc disc_o dvdd vss sg13g2_buf_1
 
 * estimated top-level routing
-* These add to the wire loads that csa_core estimates inside itself.
+* These add to the core's own wiring, which its extraction gives.
 Cw_in in vss 25f
 Cw_csa_out csa_out vss 15f
 Cw_sh_in sh_in vss 10f
