@@ -399,7 +399,7 @@ wire("Metal2", chain_n.x(2), track["in"], jog_x, track["in"])
 
 # Feedback capacitor halves, mirror images with the feedback resistor and the
 # sink between them. Facing plates 3 um apart still coupled 0.2 fF between b1
-# and in, so the halves sit about 14 um apart.
+# and in, so the halves sit about 18 um apart.
 w, l = microns(devices["XCB"]["w"]), microns(devices["XCB"]["l"])
 cap = pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"})
 x_cb, y_cb = jog_x + 2.9, track["b1"] - (l - 1.04)
