@@ -1,6 +1,4 @@
 # CSA core layout picture
-#
-# Run with $PYTHON_EXE after make layout.
 
 import os
 import sys
