@@ -9,7 +9,7 @@ vdvdd dvdd 0 {dvdd}
 * strip, core, servo and the pole-zero load
 xstrip in 0 strip
 xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf vcs vg2 vg3 n1 n3 vdd 0 csa_core
-xcsabias n1 n3 vg2 vg3 vcs ib_csa vdd 0 csa_bias
+xcsabias n1 n3 vg2 vg3 vcs ib_csa 0 vdd 0 csa_bias
 xservo in csa_out sink_g servo_hold servo_hold_b vbl vrf ib_servo vdd 0 csa_servo
 xpzc csa_out sh_in vrf vdd 0 pzc
 

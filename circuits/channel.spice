@@ -10,7 +10,7 @@ xbias vdd vss ib_csa ib_servo ib_shaper ib_blr ib_disc bias
 
 * charge amplifier and servo
 xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf csa_vcs csa_vg2 csa_vg3 csa_n1 csa_n3 vdd vss csa_core
-xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa vdd vss csa_bias
+xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa rst vdd vss csa_bias
 xservo in csa_out sink_g servo_hold servo_hold_b vref vrf ib_servo vdd vss csa_servo
 
 * shaping

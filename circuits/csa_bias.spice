@@ -1,5 +1,5 @@
 * CSA cascode boosters and bias
-.subckt csa_bias n1 n3 vg2 vg3 vcs ib_csa vdd vss
+.subckt csa_bias n1 n3 vg2 vg3 vcs ib_csa rst vdd vss
 
 * regulated NMOS cascode
 * The finite gain leaves Cin/A of every hit on the input, so both cascodes
@@ -15,7 +15,7 @@ XMPA vg3 vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XRR vdd vref1 vss rppd w=0.5u l=130u
 XMNR vref1 vbn2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMF1 vdd n1 s1 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMF2 vdd vref1 s2 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMF2 vdd vref1f s2 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNF1 s1 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNF2 s2 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPT na vcp vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
@@ -28,14 +28,50 @@ XMPB vbn2 vcp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u
 * bias from ib_csa, the current source is 46 copies of the diode
 XMB4 ib_csa ib_csa nb vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XRB nb vss vss rppd w=1u l=39u
-* current source gate feed
-XRCS ib_csa vcs vss rppd w=1u l=3u
 XMBP vcp ib_csa nbp vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRBP nbp vss vss rppd w=1u l=78u
 * PMOS bias, 5 uA
 XMCP vcp vcp vdd vdd sg13_lv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 * booster bias, 1 uA
 XMNB vbn2 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* current source gate filter
+* A subthreshold NMOS at Vds = 0 whose gate sits one replica Vgs above the
+* diode, about 10 MOhm. M4's gate leaks about 0.3 nA, so a larger
+* resistance would move the CSA current by more than 2%.
+XMFR ib_csa vfr vcs vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMFRD vfr vfr ib_csa vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMFRP vfr vcp vdd vdd sg13_lv_pmos w=0.15u l=38u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMFS ib_csa bypass vcs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 12 pF with M4's 3 pF, corner near 1 kHz
+XCF vcs vss cap_cmim w=89.4u l=89.4u
+
+* booster reference filter
+* PMOS at Vds = 0, its gate one replica Vsg below vref1, about 100 MOhm
+XMRF vref1 vrr vref1f vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRFD vrr vrr vref1 vdd sg13_lv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMRFN vrr vbn2 vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMRS vref1 bypass_b vref1f vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 10 pF to vdd, since n1 follows vdd
+XCRF vref1f vdd cap_cmim w=81.6u l=81.6u
+
+* bypass timer
+* 50 nA into 0.5 pF holds the bypass for about 5 us after power-on and
+* after every reset, long after the bias has started
+XMTP tnode vcp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCT tnode vss cap_cmim w=18u l=18u
+XMTR tnode rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* long inverter, since tnode crosses its threshold slowly
+XMTIP twait tnode vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTIN twait tnode vss vss sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bypass while rst is high or the timer runs
+XMNRP1 nnor rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNRP2 bypass_b twait nnor vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNRN1 bypass_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNRN2 bypass_b twait vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMBYP bypass bypass_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBYN bypass bypass_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads
 CWG2 vg2 vss 10f

@@ -31,13 +31,15 @@ XMNR1 vrf nr vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMR vrf vrf vrep vdd sg13_lv_pmos w=27u l=2u ng=180 as=5.175p ad=5.13p ps=96.3u pd=95.4u
 
 * sense pair on in and csa_out
-* 120 um2 per device for 0.28 mV offset sigma, about 12 nA per side, so the
-* pair gm stays far below the follower's.
-* The follower holds the tail, so the pair cannot couple csa_out into in.
+* 60 um2 per device for 0.28 mV offset sigma at about 12 nA per side. L = 2 um
+* keeps the channel quasi-static in the shaper's band, where a 20 um device's
+* induced gate noise into in cost about 170 e-.
+* The follower holds the tail, so the pair cannot couple csa_out into in; it is
+* as wide as the pair's current density needs.
 XMPT tail vbp vdd vdd sg13_lv_pmos w=25u l=2u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
-XMFT vss vrep tail vdd sg13_lv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
-XMSA xa in tail vdd sg13_lv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMSB o csa_out tail vdd sg13_lv_pmos w=6u l=20u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMFT vss vrep tail vdd sg13_lv_pmos w=120u l=0.5u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
+XMSA xa in tail vdd sg13_lv_pmos w=30u l=2u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+XMSB o csa_out tail vdd sg13_lv_pmos w=30u l=2u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 
 * load mirror
 * Long devices in moderate inversion: their gm is 0.4 of the pair's, which
