@@ -49,6 +49,9 @@ XMLSB ob oa vss vss sg13_lv_nmos w=1u l=100u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 * cascodes hold the mirror exact while sink_g moves over the corners
 XMCA xa xa oa vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCB o xa ob vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Shunt xa above 50 kHz. At 12 nA the node sits at 3 MOhm, and its shot noise
+* reaches in through the sense device's gate-drain overlap.
+XCX xa vss cap_cmim w=25.5u l=25.5u
 
 * output steering
 * The output current goes to a dummy diode stack while held, so the tail never switches.
