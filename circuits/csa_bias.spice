@@ -14,15 +14,15 @@ XMPA vg3 vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * its gate charge follows n1 and multiplies the input capacitance.
 XRR vdd vref1 vss rppd w=0.5u l=130u
 XMNR vref1 vbn2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMF1 vdd n1 s1 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMF2 vdd vref1f s2 vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNF1 s1 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNF2 s2 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPT na vcp vdd vdd sg13_lv_pmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMXA nx s2 na vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMXB vg2 s1 na vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XMLA nx nx vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XMLB vg2 nx vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XMF1 vdd n1 s1 vss sg13_lv_nmos w=40u l=1u ng=8 as=6.88p ad=6.08p ps=51.88u pd=41.76u
+XMF2 vdd vref1f s2 vss sg13_lv_nmos w=40u l=1u ng=8 as=6.88p ad=6.08p ps=51.88u pd=41.76u
+XMNF1 s1 vbn2 vss vss sg13_lv_nmos w=12u l=2u ng=3 as=2.84p ad=1.84p ps=19.36u pd=9.52u
+XMNF2 s2 vbn2 vss vss sg13_lv_nmos w=12u l=2u ng=3 as=2.84p ad=1.84p ps=19.36u pd=9.52u
+XMPT na vcp vdd vdd sg13_lv_pmos w=7.2u l=2u ng=3 as=1.7p ad=1.1p ps=12.16u pd=5.84u
+XMXA nx s2 na vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.2p ad=12.16p ps=99.76u pd=83.52u
+XMXB vg2 s1 na vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.2p ad=12.16p ps=99.76u pd=83.52u
+XMLA nx nx vss vss sg13_lv_nmos w=12u l=4u ng=3 as=2.84p ad=1.84p ps=19.36u pd=9.52u
+XMLB vg2 nx vss vss sg13_lv_nmos w=12u l=4u ng=3 as=2.84p ad=1.84p ps=19.36u pd=9.52u
 XMPB vbn2 vcp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias from ib_csa, the current source is 46 copies of the diode
