@@ -3,7 +3,7 @@
 
 * input branch, 450 uA
 * M1: 600/0.5, 40 fingers, Cgg about Cdet to minimise flicker ENC
-XM1 n1 in vdd vdd sg13_lv_pmos w=600u l=0.5u ng=40 as=118.5p ad=114p ps=645.8u pd=615.2u
+XM1 n1 in vdd vdd sg13_lv_pmos w=600u l=0.3u ng=40 as=118.5p ad=114p ps=645.8u pd=615.2u
 * regulated PMOS cascode, small so the booster can drive its gate fast
 XM2 csa_out vg2 n1 vdd sg13_lv_pmos w=200u l=0.3u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
 XM3 csa_out vg3 n3 vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u
