@@ -59,11 +59,35 @@ let peaking_us = (tlow - 2e-6)*1e6
 let gain_uv_per_e = peak_mv*1e3/2200
 print peak_mv peaking_us gain_uv_per_e
 
-* estimate the noise
-noise v(out) Ihit dec 20 10 1g 1
+* find the clamp release of this hit and the next hit's peak
+* The release comes 47 clock counts after the synchronised disc edge, which
+* lags the edge by 1 to 2 cycles of 25 ns. The next hit comes 2 us later.
+meas tran tdisc when v(disc)={dvdd/2} rise=1 from=2u
+let release_us = (tdisc - 2e-6)*1e6 + (47 + 1.5)*0.025
+let delay_us = peaking_us + 2 - release_us
+
+* read the step response from csa_out to out at that delay
+meas tran csa_base avg v(xdut.csa_out) from=1u to=1.99u
+meas tran csa_step avg v(xdut.csa_out) from=2.2u to=2.4u
+meas tran out_late find v(out) at={2e-6 + delay_us*1e-6}
+let step_share = (base - out_late)/(base - low)
+let csa_uv_per_e = (csa_base - csa_step)*1e6/2200
+print release_us delay_us csa_uv_per_e step_share
+
+* estimate the noise at csa_out that the release samples
+noise v(xdut.csa_out) Ihit dec 20 10 1g 1
 setplot noise2
-let enc_e = onoise_total/(tran1.peak_mv*1e-3/2200)
-print onoise_total enc_e
+let csa_noise_uv = onoise_total*1e6
+let release_e = csa_noise_uv/tran1.csa_uv_per_e*tran1.step_share
+print csa_noise_uv release_e
+
+* estimate the noise at out
+noise v(out) Ihit dec 20 10 1g 1
+setplot noise4
+let noise_e = onoise_total/(tran1.peak_mv*1e-3/2200)
+let enc_e = sqrt(noise_e^2 + noise2.release_e^2)
+print onoise_total noise_e enc_e
+echo "noise at out by device"
 print all
 .endc
 .end
