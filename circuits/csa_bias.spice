@@ -43,8 +43,8 @@ XMFR ib_csa vfr vcs vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.
 XMFRD vfr vfr ib_csa vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMFRP vfr vcp vdd vdd sg13_lv_pmos w=0.15u l=38u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMFS ib_csa bypass vcs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 12 pF with M4's 3 pF, corner near 1 kHz
-XCF vcs vss cap_cmim w=89.4u l=89.4u
+* 24 pF with M4's 3 pF, corner near 600 Hz
+XCF vcs vss cap_cmim w=125u l=125u
 
 * booster reference filter
 * PMOS at Vds = 0, its gate one replica Vsg below vref1, about 100 MOhm
