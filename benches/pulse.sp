@@ -77,6 +77,12 @@ let step_share = (base - out_late)/(base - low)
 let csa_uv_per_e = (csa_base - csa_step)*1e6/2200
 print release_us delay_us csa_uv_per_e step_share
 
+* measure the CSA's lag, its half step against the middle of the hit
+let csa_half = (csa_base + csa_step)/2
+meas tran tcsa when v(xdut.csa_out)=$&csa_half fall=1 from=2u
+let csa_lag_ns = (tcsa - 2.005e-6)*1e9
+print csa_lag_ns
+
 * estimate the noise at csa_out that the release samples
 noise v(xdut.csa_out) Ihit dec 20 10 1g 1
 setplot noise2
