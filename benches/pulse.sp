@@ -84,15 +84,26 @@ let csa_lag_ns = (tcsa - 2.005e-6)*1e9
 print csa_lag_ns
 
 * estimate the noise at csa_out that the release samples
-noise v(xdut.csa_out) Ihit dec 20 10 1g 1
+* Noise slower than the delay from the release to the peak is still there at
+* the peak, and the shaper's differentiator removes it, so the sampled part
+* starts at 1/(2 pi delay). The servo loop's noise near 3 kHz would otherwise
+* count as a step. The whole band is printed too.
+let f_low = 1/(2*pi*delay_us*1e-6)
+noise v(xdut.csa_out) Ihit dec 20 $&f_low 1g 1
 setplot noise2
 let csa_noise_uv = onoise_total*1e6
 let release_e = csa_noise_uv/tran1.csa_uv_per_e*tran1.step_share
 print csa_noise_uv release_e
+setplot tran1
+noise v(xdut.csa_out) Ihit dec 20 10 1g 1
+setplot noise4
+let release_wide_e = onoise_total*1e6/tran1.csa_uv_per_e*tran1.step_share
+print release_wide_e
 
 * estimate the noise at out
+setplot tran1
 noise v(out) Ihit dec 20 10 1g 1
-setplot noise4
+setplot noise6
 let noise_e = onoise_total/(tran1.peak_mv*1e-3/2200)
 let enc_e = sqrt(noise_e^2 + noise2.release_e^2)
 print onoise_total noise_e enc_e
