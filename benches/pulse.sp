@@ -62,6 +62,14 @@ let peaking_us = (tlow - 2e-6)*1e6
 let gain_uv_per_e = peak_mv*1e3/2200
 print peak_mv peaking_us gain_uv_per_e
 
+* measure the idle supply power
+meas tran vdd_current avg i(Vvdd) from=1u to=1.99u
+meas tran dvdd_current avg i(Vdvdd) from=1u to=1.99u
+meas tran vdd_level avg v(vdd) from=1u to=1.99u
+meas tran dvdd_level avg v(dvdd) from=1u to=1.99u
+let idle_power_mw = -(vdd_current*vdd_level + dvdd_current*dvdd_level)*1e3
+print idle_power_mw
+
 * find the clamp release of this hit and the next hit's peak
 * The release comes 47 clock counts after the synchronised disc edge, which
 * lags the edge by 1 to 2 cycles of 25 ns. The next hit comes 2 us later.
