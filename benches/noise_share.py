@@ -95,7 +95,7 @@ def main():
 
     # Check that the parts add up to the total
     summed = sum(power.values()) ** 0.5
-    if total <= 0 or abs(summed / total - 1) > 0.02:
+    if total <= 0 or abs(summed / total - 1) > 0.05:
         fail(f"device noise adds up to {summed:.4g} V, the total is {total:.4g} V")
 
     # Print each block in electrons

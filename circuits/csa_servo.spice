@@ -31,21 +31,21 @@ XMNR1 vrf nr vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 XMR vrf vrf vrep vdd sg13_lv_pmos w=27u l=2u ng=180 as=5.175p ad=5.13p ps=96.3u pd=95.4u
 
 * sense pair on in and csa_out
-* 80 um2 per device for about 0.3 mV offset sigma at about 15 nA per side.
+* 60 um2 per device for about 0.3 mV offset sigma at about 12 nA per side.
 * L = 2 um keeps the channel quasi-static in the shaper's band, where a 20 um
 * device's induced gate noise into in cost about 170 e-.
 * The follower holds the tail, so the pair cannot couple csa_out into in; it is
 * as wide as the pair's current density needs.
 XMPT tail vbp vdd vdd sg13_lv_pmos w=25u l=2u ng=25 as=4.9p ad=4.9p ps=35.8u pd=35.8u
-XMFT vss vrep tail vdd sg13_lv_pmos w=160u l=0.5u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
-XMSA xa in tail vdd sg13_lv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
-XMSB o csa_out tail vdd sg13_lv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
+XMFT vss vrep tail vdd sg13_lv_pmos w=120u l=0.5u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u
+XMSA xa in tail vdd sg13_lv_pmos w=30u l=2u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+XMSB o csa_out tail vdd sg13_lv_pmos w=30u l=2u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 
 * load mirror
-* Long devices in moderate inversion, 200 um2 each, keep their larger NMOS
+* Long devices in moderate inversion, 400 um2 each, keep their larger NMOS
 * mismatch near 0.2 mV of input offset.
-XMLSA oa oa vss vss sg13_lv_nmos w=1u l=200u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMLSB ob oa vss vss sg13_lv_nmos w=1u l=200u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMLSA oa oa vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLSB ob oa vss vss sg13_lv_nmos w=2u l=200u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascodes hold the mirror exact while sink_g moves over the corners
 XMCA xa xa oa vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCB o xa ob vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
