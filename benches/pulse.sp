@@ -50,8 +50,25 @@ Cload out 0 0.5p
 + v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xservo.tail)={vdd-0.11}
 + v(xdut.sink_g)={vsink_guess} v(xdut.xservo.o)={vsink_guess} v(xdut.xservo.m)={vsink_guess} v(xdut.xservo.vz)=0.65 v(xdut.xservo.n2)=0.53
 + v(xdut.xservo.nf)=0.3 v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
++ v(xdut.shp_out)={vin_guess-0.013} v(out)={vin_guess-0.013}
 
 .control
+* find the operating point, trying other sink gate guesses
+* The servo has a second, latched solution (sink off, csa_out at the rail), and
+* slow_cold and slow_hot need guesses 0.15 V apart at the same supply.
+op
+let offset_mv = abs(v(xdut.csa_out) - v(in))*1e3
+foreach guess 0.46 0.60 0.53
+  if offset_mv > 10
+    alterparam vsink_guess = $guess
+    reset
+    op
+    let offset_mv = abs(v(xdut.csa_out) - v(in))*1e3
+    echo "sink gate guess $guess V: csa_out $&offset_mv mV from in"
+  end
+end
+print offset_mv
+
 * measure the pulse
 tran 2n 6u
 meas tran base avg v(out) from=1u to=1.99u
