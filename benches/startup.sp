@@ -109,6 +109,12 @@ let dead_start_us = dead_leave*1e6
 let level = 0.5*supply
 meas tran bypass_off when v(xcsabias.bypass)=$&level fall=last
 let bypass_off_us = bypass_off*1e6
-print settle_us dead_start_us bypass_off_us
+
+* measure how far opening the bypass moves the CSA current
+let before_start = bypass_off - 1e-6
+meas tran core_before avg i(Vm_core) from=$&before_start to=$&bypass_off
+meas tran core_after avg i(Vm_core) from=36u to=40u
+let bypass_step_pct = abs(core_after/core_before - 1)*100
+print settle_us dead_start_us bypass_off_us bypass_step_pct
 .endc
 .end
