@@ -44,7 +44,7 @@ detection and sign-off takes no figure from that run; the figures in parentheses
 prints.
 At slow_cold the pulse bench's channel does not reach its operating point, so its figures there are
 not those of a working channel. ngspice has no periodic noise analysis, so the ENC is an estimate from
-`.noise` with the control lines static, and the kit's model gives no shot noise for M1's gate current.
+`.noise` with the control lines static.
 
 ## Pins
 
