@@ -37,26 +37,29 @@ XMNB vbn2 vbn2 vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * current source gate filter
 * A subthreshold NMOS at Vds = 0 whose gate sits one replica Vgs above the
-* diode, about 10 MOhm. M4's gate leaks about 0.3 nA, so a larger
-* resistance would move the CSA current by more than 2%.
+* diode, 6 to 13 MOhm over the corners. M4's gate leaks about 0.25 nA, so the
+* usual GOhm pseudo-resistor would move the CSA current by tens of percent.
+* The replica is ten fingers of the same 0.15 um width, since a wide replica
+* spread the resistance 20 to 1 over the corners.
 XMFR ib_csa vfr vcs vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMFRD vfr vfr ib_csa vss sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMFRD vfr vfr ib_csa vss sg13_lv_nmos w=1.5u l=1u ng=10 as=0.33p ad=0.285p ps=6.2u pd=5.3u
 XMFRP vfr vcp vdd vdd sg13_lv_pmos w=0.15u l=38u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMFS ib_csa bypass vcs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 24 pF with M4's 3 pF, corner near 600 Hz
+* 24 pF with M4's 3 pF, corner 450 to 980 Hz
 XCF vcs vss cap_cmim w=125u l=125u
 
 * booster reference filter
-* PMOS at Vds = 0, its gate one replica Vsg below vref1, about 100 MOhm
+* PMOS at Vds = 0, its gate one replica Vsg below vref1, 30 to 76 MOhm, with
+* a replica of 100 fingers of the same size
 XMRF vref1 vrr vref1f vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMRFD vrr vrr vref1 vdd sg13_lv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMRFD vrr vrr vref1 vdd sg13_lv_pmos w=15u l=10u ng=100 as=2.9p ad=2.85p ps=53.9u pd=53u
 XMRFN vrr vbn2 vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMRS vref1 bypass_b vref1f vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 10 pF to vdd, since n1 follows vdd
+* 10 pF to vdd, since n1 follows vdd, corner 210 to 530 Hz
 XCRF vref1f vdd cap_cmim w=81.6u l=81.6u
 
 * bypass timer
-* 50 nA into 0.5 pF holds the bypass for about 5 us after power-on and
+* 50 nA into 0.5 pF holds the bypass for 2.7 to 6.2 us after power-on and
 * after every reset, long after the bias has started
 XMTP tnode vcp vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCT tnode vss cap_cmim w=18u l=18u
