@@ -108,6 +108,12 @@ meas tran tcsa when v(xdut.csa_out)=$&csa_half fall=1 from=2u
 let csa_lag_ns = (tcsa - 2.005e-6)*1e9
 print csa_lag_ns
 
+* keep the figures that the noise plots need
+* A retried operating point renumbers the plots, so they travel as variables.
+set peak_keep = $&peak_mv
+set csa_keep = $&csa_uv_per_e
+set share_keep = $&step_share
+
 * estimate the noise at csa_out that the release samples
 * Noise slower than the delay from the release to the peak is still there at
 * the peak, and the shaper's differentiator removes it, so the sampled part
@@ -115,22 +121,18 @@ print csa_lag_ns
 * count as a step. The whole band is printed too.
 let f_low = 1/(2*pi*delay_us*1e-6)
 noise v(xdut.csa_out) Ihit dec 20 $&f_low 1g 1
-setplot noise2
 let csa_noise_uv = onoise_total*1e6
-let release_e = csa_noise_uv/tran1.csa_uv_per_e*tran1.step_share
+let release_e = csa_noise_uv/$csa_keep*$share_keep
 print csa_noise_uv release_e
-setplot tran1
+set release_keep = $&release_e
 noise v(xdut.csa_out) Ihit dec 20 10 1g 1
-setplot noise4
-let release_wide_e = onoise_total*1e6/tran1.csa_uv_per_e*tran1.step_share
+let release_wide_e = onoise_total*1e6/$csa_keep*$share_keep
 print release_wide_e
 
 * estimate the noise at out
-setplot tran1
 noise v(out) Ihit dec 20 10 1g 1
-setplot noise6
-let noise_e = onoise_total/(tran1.peak_mv*1e-3/2200)
-let enc_e = sqrt(noise_e^2 + noise2.release_e^2)
+let noise_e = onoise_total/($peak_keep*1e-3/2200)
+let enc_e = sqrt(noise_e^2 + $release_keep^2)
 print onoise_total noise_e enc_e
 echo "noise at out by device"
 print all
