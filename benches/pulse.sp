@@ -53,24 +53,24 @@ Cload out 0 0.5p
 + v(xdut.shp_out)={vin_guess-0.013} v(out)={vin_guess-0.013}
 
 .control
-* find the operating point, trying other sink gate guesses
+* run the hit, retrying other sink gate guesses
 * The servo has a second, latched solution (sink off, csa_out at the rail), and
-* slow_cold and slow_hot need guesses 0.15 V apart at the same supply.
-op
-let offset_mv = abs(v(xdut.csa_out) - v(in))*1e3
+* slow_cold and slow_hot need guesses 0.15 V apart at the same supply. The
+* transient's first point is its operating point.
+tran 2n 6u
+let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
 foreach guess 0.46 0.60 0.53
   if offset_mv > 10
     alterparam vsink_guess = $guess
     reset
-    op
-    let offset_mv = abs(v(xdut.csa_out) - v(in))*1e3
+    tran 2n 6u
+    let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
     echo "sink gate guess $guess V: csa_out $&offset_mv mV from in"
   end
 end
 print offset_mv
 
 * measure the pulse
-tran 2n 6u
 meas tran base avg v(out) from=1u to=1.99u
 meas tran low min v(out) from=2u to=5u
 meas tran tlow min_at v(out) from=2u to=5u
