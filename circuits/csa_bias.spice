@@ -49,13 +49,13 @@ XMFS ib_csa bypass vcs vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 XCF vcs vss cap_cmim w=125u l=125u
 
 * booster reference filter
-* PMOS at Vds = 0, its gate one replica Vsg below vref1, 24 to 60 MOhm, with
-* a replica of 80 fingers of the same size
+* PMOS at Vds = 0, its gate one replica Vsg below vref1, 30 to 76 MOhm, with
+* a replica of 100 fingers of the same size
 XMRF vref1 vrr vref1f vdd sg13_lv_pmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMRFD vrr vrr vref1 vdd sg13_lv_pmos w=12u l=10u ng=80 as=2.33p ad=2.28p ps=43.3u pd=42.4u
+XMRFD vrr vrr vref1 vdd sg13_lv_pmos w=15u l=10u ng=100 as=2.9p ad=2.85p ps=53.9u pd=53u
 XMRFN vrr vbn2 vss vss sg13_lv_nmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMRS vref1 bypass_b vref1f vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 10 pF to vdd, since n1 follows vdd, corner 260 to 640 Hz
+* 10 pF to vdd, since n1 follows vdd, corner 210 to 530 Hz
 XCRF vref1f vdd cap_cmim w=81.6u l=81.6u
 
 * bypass timer
