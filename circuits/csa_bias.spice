@@ -14,6 +14,8 @@ XMPA vg3 vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * its gate charge follows n1 and multiplies the input capacitance.
 XRR vdd vref1 vss rppd w=0.5u l=130u
 XMNR vref1 vbn2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 12 uA followers and a 24 uA pair of long devices, since the booster's own
+* noise on n1 reaches M1's drain current
 XMF1 vdd n1 s1 vss sg13_lv_nmos w=40u l=1u ng=8 as=6.88p ad=6.08p ps=51.88u pd=41.76u
 XMF2 vdd vref1f s2 vss sg13_lv_nmos w=40u l=1u ng=8 as=6.88p ad=6.08p ps=51.88u pd=41.76u
 XMNF1 s1 vbn2 vss vss sg13_lv_nmos w=12u l=2u ng=3 as=2.84p ad=1.84p ps=19.36u pd=9.52u
