@@ -2,7 +2,7 @@
 .subckt csa_core in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf vcs vg2 vg3 n1 n3 vdd vss
 
 * input branch, 450 uA
-* M1: 600/0.5, 40 fingers, Cgg about Cdet to minimise flicker ENC
+* M1: 600/0.3, 40 fingers, where flicker and gate-current shot noise balance
 XM1 n1 in vdd vdd sg13_lv_pmos w=600u l=0.3u ng=40 as=118.5p ad=114p ps=645.8u pd=615.2u
 * regulated PMOS cascode, small so the booster can drive its gate fast
 XM2 csa_out vg2 n1 vdd sg13_lv_pmos w=200u l=0.3u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
