@@ -40,17 +40,37 @@ Cload out 0 0.5p
 
 * start every loop near its solution, since the servo gain defeats gmin stepping;
 * 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
+* The input level and the sink gate move with the corner, which the supply
+* tells apart, and a sink gate guess 80 mV off fails at slow_cold.
 .option rshunt=5e11
-.nodeset v(in)={vdd-0.46} v(xdut.csa_out)={vdd-0.46} v(vref)={vdd-0.46} v(xdut.xservo.vrep)={vdd-0.46}
+.param vin_guess={vdd - 0.43 - 0.5*(1.2 - vdd)} vsink_guess={0.52 + 0.7*(1.2 - vdd)}
+.nodeset v(in)={vin_guess} v(xdut.csa_out)={vin_guess} v(vref)={vin_guess} v(xdut.xservo.vrep)={vin_guess}
 + v(xdut.vrf)={vdd-0.65} v(xdut.csa_n1)={vdd-0.2} v(xdut.xcsabias.vref1)={vdd-0.2} v(xdut.csa_vg2)={vdd-0.8}
 + v(xdut.xcsabias.vcp)={vdd-0.75} v(xdut.xcsabias.s1)={vdd-0.55} v(xdut.xcsabias.na)={vdd-0.16} v(xdut.csa_vg3)=0.72
-+ v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xcore.ns)=0.38 v(xdut.xservo.tail)={vdd-0.11}
-+ v(xdut.sink_g)=0.52 v(xdut.xservo.o)=0.52 v(xdut.xservo.m)=0.52 v(xdut.xservo.vz)=0.65 v(xdut.xservo.n2)=0.53
++ v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xservo.tail)={vdd-0.11}
++ v(xdut.sink_g)={vsink_guess} v(xdut.xservo.o)={vsink_guess} v(xdut.xservo.m)={vsink_guess} v(xdut.xservo.vz)=0.65 v(xdut.xservo.n2)=0.53
 + v(xdut.xservo.nf)=0.3 v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
++ v(xdut.shp_out)={vin_guess-0.013} v(out)={vin_guess-0.013}
 
 .control
-* measure the pulse
+* run the hit, retrying other sink gate guesses
+* The servo has a second, latched solution (sink off, csa_out at the rail), and
+* slow_cold and slow_hot need guesses 0.15 V apart at the same supply. The
+* transient's first point is its operating point.
 tran 2n 6u
+let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
+foreach guess 0.46 0.60 0.53
+  if offset_mv > 10
+    alterparam vsink_guess = $guess
+    reset
+    tran 2n 6u
+    let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
+    echo "sink gate guess $guess V: csa_out $&offset_mv mV from in"
+  end
+end
+print offset_mv
+
+* measure the pulse
 meas tran base avg v(out) from=1u to=1.99u
 meas tran low min v(out) from=2u to=5u
 meas tran tlow min_at v(out) from=2u to=5u
@@ -59,11 +79,62 @@ let peaking_us = (tlow - 2e-6)*1e6
 let gain_uv_per_e = peak_mv*1e3/2200
 print peak_mv peaking_us gain_uv_per_e
 
-* estimate the noise
+* measure the idle supply power
+meas tran vdd_current avg i(Vvdd) from=1u to=1.99u
+meas tran dvdd_current avg i(Vdvdd) from=1u to=1.99u
+meas tran vdd_level avg v(vdd) from=1u to=1.99u
+meas tran dvdd_level avg v(dvdd) from=1u to=1.99u
+let idle_power_mw = -(vdd_current*vdd_level + dvdd_current*dvdd_level)*1e3
+print idle_power_mw
+
+* find the clamp release of this hit and the next hit's peak
+* The release comes 47 clock counts after the synchronised disc edge, which
+* lags the edge by 1 to 2 cycles of 25 ns. The next hit comes 2 us later.
+meas tran tdisc when v(disc)={dvdd/2} rise=1 from=2u
+let release_us = (tdisc - 2e-6)*1e6 + (47 + 1.5)*0.025
+let delay_us = peaking_us + 2 - release_us
+
+* read the step response from csa_out to out at that delay
+meas tran csa_base avg v(xdut.csa_out) from=1u to=1.99u
+meas tran csa_step avg v(xdut.csa_out) from=2.2u to=2.4u
+meas tran out_late find v(out) at={2e-6 + delay_us*1e-6}
+let step_share = (base - out_late)/(base - low)
+let csa_uv_per_e = (csa_base - csa_step)*1e6/2200
+print release_us delay_us csa_uv_per_e step_share
+
+* measure the CSA's lag, its half step against the middle of the hit
+let csa_half = (csa_base + csa_step)/2
+meas tran tcsa when v(xdut.csa_out)=$&csa_half fall=1 from=2u
+let csa_lag_ns = (tcsa - 2.005e-6)*1e9
+print csa_lag_ns
+
+* keep the figures that the noise plots need
+* A retried operating point renumbers the plots, so they travel as variables.
+set peak_keep = $&peak_mv
+set csa_keep = $&csa_uv_per_e
+set share_keep = $&step_share
+
+* estimate the noise at csa_out that the release samples
+* Noise slower than the delay from the release to the peak is still there at
+* the peak, and the shaper's differentiator removes it, so the sampled part
+* starts at 1/(2 pi delay). The servo loop's noise near 3 kHz would otherwise
+* count as a step. The whole band is printed too.
+let f_low = 1/(2*pi*delay_us*1e-6)
+noise v(xdut.csa_out) Ihit dec 20 $&f_low 1g 1
+let csa_noise_uv = onoise_total*1e6
+let release_e = csa_noise_uv/$csa_keep*$share_keep
+print csa_noise_uv release_e
+set release_keep = $&release_e
+noise v(xdut.csa_out) Ihit dec 20 10 1g 1
+let release_wide_e = onoise_total*1e6/$csa_keep*$share_keep
+print release_wide_e
+
+* estimate the noise at out
 noise v(out) Ihit dec 20 10 1g 1
-setplot noise2
-let enc_e = onoise_total/(tran1.peak_mv*1e-3/2200)
-print onoise_total enc_e
+let noise_e = onoise_total/($peak_keep*1e-3/2200)
+let enc_e = sqrt(noise_e^2 + $release_keep^2)
+print onoise_total noise_e enc_e
+echo "noise at out by device"
 print all
 .endc
 .end

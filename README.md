@@ -46,7 +46,7 @@ detection and sign-off takes no figure from that run; the figures in parentheses
 prints.
 At slow_cold the pulse bench's channel does not reach its operating point, so its figures there are
 not those of a working channel. ngspice has no periodic noise analysis, so the ENC is an estimate from
-`.noise` with the control lines static, and the kit's model gives no shot noise for M1's gate current.
+`.noise` with the control lines static.
 
 The drawn core has its own configuration, `signoff/csa_core.toml`, which checks DRC and LVS and runs
 the jump bench on the extracted core with the blocks around it as schematics. Its figures come from
