@@ -25,7 +25,12 @@ Ilarge 0 in pulse(0 {ilarge} {tfirst} 1n 1n 9n {period} 20)
 Ismall 0 in pulse(0 {ismall} {tfirst+20*period} 1n 1n 9n {period} 10)
 
 * clock, 39.5 MHz so that the hits sweep every clock phase
-Vclk clk_src 0 pulse(0 {dvdd} 7n 1n 1n {tclk/2-1n} {tclk})
+* Shape each edge as a driver's output does, 1 ns from 10 to 90% and without corners.
+* A trapezoid's four corners a period cost the solver about 60 time points.
+Bclk clk_drive 0 v = {dvdd/2}*(1 + sin(pi/2*max(-1, min(1, 4.75*sin(2*pi/tclk*(time-7.5n))))))
+* Add a 1 uV sawtooth whose corners fall 50 ps after each crossing, so that the logic sees
+* every edge at its own time and not at the next 5 ns step.
+Vmark clk_src clk_drive pwl(0 0 {tclk/2} 1u {tclk} 0) r=0 td=7.55n
 Rclk clk_src clk 50
 * no reset: the sequencer starts idle
 Vrst rst_src 0 {dvdd}
@@ -120,5 +125,6 @@ let power_mw = -(ivdd*v(vdd_board)[0] + idvdd*v(dvdd_board)[0])*1e3
 let peak_change_pct = abs(last20 - first)/first*100
 let hits = $hit_count
 print hits peak_change_pct power_mw
+rusage totaltime trantime tranpoints
 .endc
 .end

@@ -16,7 +16,7 @@ xservo in csa_out sink_g servo_hold servo_hold_b vref vrf ib_servo vdd vss csa_s
 * shaping
 xpzc csa_out sh_in vrf vdd vss pzc
 xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd vss shaper
-xblr shp_out out hold hold_b vref ib_blr vdd vss blr
+xblr shp_out out hold hold_b rst rst_b vref ib_blr vdd vss blr
 xdisc out vth disc_o ib_disc vdd vss disc
 
 * control line drivers on dvdd
@@ -65,10 +65,10 @@ xcore in out vref vth disc ctl_flip_p1_b ctl_flip_p2 ctl_clamp ctl_hold ctl_serv
 * reset buffer on dvdd
 xrstbuf rst_buf rst_n dvdd vss sg13g2_buf_1
 
-* clock pin load
-* The clock goes straight to the logic: an analog buffer on it costs the chain bench a
-* settling sequence at every edge and drives nothing else.
-Cw_clk clk vss 25f
+* clock pin
+* The clock goes straight to the logic with no load of its own. Its pin capacitance would
+* load only the bench's driver, and the solver resolves every edge on such a node to its
+* relative tolerance, which cost the chain bench 66 time points a clock period.
 
 * sequencer, co-simulated in Icarus
 Ain [clk rst_buf disc] [d_clk d_rst_n d_disc] channel_to_logic
