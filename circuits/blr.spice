@@ -1,9 +1,17 @@
 * Base-line restorer
 
-.subckt blr shp_out out hold hold_b vbl ib_blr vdd vss
+.subckt blr shp_out out hold hold_b rst rst_b vbl ib_blr vdd vss
 
 * coupling capacitor, 5.5 pF, ten times the 0.5 pF load
 XCc shp_out out cap_cmim w=60.5u l=60.5u
+
+* reset switch across the coupling capacitor
+* Short the capacitor while rst is high, so that out starts at the rest level of shp_out. After
+* power-up the empty capacitor and the load leave out 50 to 86 mV low, where the 1.8 nA
+* transconductor needs hundreds of microseconds. A switch to vbl instead kicks vbl, to which the
+* whole shaper is referred.
+XMreset_n out rst   shp_out vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset_p out rst_b shp_out vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bias reference
 XMdiode ib_blr ib_blr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
