@@ -76,6 +76,8 @@ XC1 sh_in stage1 cap_cmim w=18u l=18.4u
 
 * clamp, C1 shorted
 Xclamp1 stage1 sh_in clamp clamp_b vdd vss shaper_switch
+* Take back the switch's charge on the sh_in side, where it would stay on C1 after the release.
+Xclamp1_dummy sh_in clamp clamp_b vdd vss shaper_dummy
 Xboost compensation1 stage1 vbl clamp clamp_b vdd vss shaper_boost
 
 * stage 2, multiple-feedback low-pass with two real poles
@@ -99,4 +101,7 @@ Xout_dummy shp_out_fast clamp clamp_b vdd vss shaper_dummy n=1u p=0.5u
 XR3_fast summing lowpass_fast vss rppd w=0.5u l=9.13u
 Xsum_fast lowpass lowpass_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
 Xsum_dummy lowpass_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
+* Ca holds the charge that the switch leaves on its side, so it gets a dummy too.
+Xsum_dummy_ca lowpass clamp clamp_b vdd vss shaper_dummy n=8u p=4u
+
 .ends shaper
