@@ -1,10 +1,10 @@
 // Flip sequencer
 
 module sequencer #(
-  parameter int CLAMP_ON   = 35,
-  parameter int FLIP_OFF   = 36,
-  parameter int FLIP_ON    = 37,
-  parameter int RELEASE    = 47,
+  parameter int CLAMP_ON   = 31,
+  parameter int FLIP_OFF   = 32,
+  parameter int FLIP_ON    = 33,
+  parameter int RELEASE    = 43,
   parameter int SERVO_WAIT = 800,
   parameter int SETTLE     = 2000000
 ) (

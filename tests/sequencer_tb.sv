@@ -6,10 +6,10 @@ module sequencer_tb;
 
   parameter realtime PERIOD = 25.0;
 
-  localparam int CLAMP_ON   = 35;
-  localparam int FLIP_OFF   = 36;
-  localparam int FLIP_ON    = 37;
-  localparam int RELEASE    = 47;
+  localparam int CLAMP_ON   = 31;
+  localparam int FLIP_OFF   = 32;
+  localparam int FLIP_ON    = 33;
+  localparam int RELEASE    = 43;
   localparam int SERVO_WAIT = 800;
   localparam int SETTLE     = 400;
 
@@ -30,8 +30,10 @@ module sequencer_tb;
 
   // Disc edge cases
   realtime offsets[7]    = '{0.4, 4.0, 9.0, 12.8, 16.0, 21.0, 24.6};
-  realtime disc_delay[4] = '{360.0, 620.0, 700.0, 310.0};
-  realtime peak_delay[4] = '{1230.0, 1230.0, 1230.0, 1000.0};
+  // Detections from the pulse bench at vref - 22.5 mV: 2,760 and 1,100 e- at slow_hot,
+  // 1,100 e- with 6 mV more threshold there, and 2,200 e- at typ
+  realtime disc_delay[4] = '{422.0, 684.0, 792.0, 374.0};
+  realtime peak_delay[4] = '{1227.0, 1227.0, 1227.0, 1010.0};
 
   sequencer #(
     .CLAMP_ON(CLAMP_ON), .FLIP_OFF(FLIP_OFF), .FLIP_ON(FLIP_ON),
