@@ -39,9 +39,9 @@ Rrst rst_src rst_n 1k
 * channel
 xdut in out vref vth hit clk rst_n vdd dvdd 0 channel
 
-* threshold DAC, vref - 27.5 mV
+* threshold DAC, vref - 22.5 mV, 500 e- at the typical 44.9 uV/e-
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -27.5m
+Vthoff vth_dac vth_ref dc -22.5m
 Rth vth_dac vth 10k
 Cth vth 0 0.2p
 
@@ -60,14 +60,20 @@ Chit hit 0 20f
 + v(xdut.xcore.xservo.nf)=0.3 v(xdut.xcore.xservo.xa)=0.42 v(xdut.xcore.xservo.oa)=0.24 v(xdut.xcore.xservo.ob)=0.24 v(xdut.xcore.xservo.dum)=0.45
 
 .control
-save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) v(xdut.xcore.sink_g) i(vvdd) i(vdvdd)
+save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) i(vvdd) i(vdvdd)
 tran 5n 64u
 let thr = 0.5*v(dvdd)[0]
 
 * measure the baseline before the train
 meas tran base avg v(out) from=2u to=3.9u
 meas tran shp_base avg v(xdut.xcore.shp_out) from=2u to=3.9u
-meas tran sink_before avg v(xdut.xcore.sink_g) from=2u to=3.9u
+
+* Take the net current into in from the slope of csa_out on the 50 fF, since the sink's own nodes are
+* renumbered in the extracted core.
+meas tran csa_early avg v(xdut.xcore.csa_out) from=2u to=2.1u
+meas tran csa_late avg v(xdut.xcore.csa_out) from=3.8u to=3.9u
+let net_before = -50e-15*(csa_late - csa_early)/1.8e-6*1e12
+echo "net current into in before the train $&net_before pA"
 
 * measure each hit
 let k = 0
@@ -82,14 +88,33 @@ while k < 30
   meas tran tdet when v(xdut.disc)=$&thr rise=1 td=$&t0
   meas tran tclamp_on when v(xdut.xcore.clamp)=$&thr rise=1 td=$&t0
   meas tran tclamp_off when v(xdut.xcore.clamp)=$&thr fall=1 td=$&tclamp_on
-  meas tran clamp_hi max v(out) from=$&tclamp_on to=$&tclamp_off
-  meas tran clamp_lo min v(out) from=$&tclamp_on to=$&tclamp_off
+  let tleft = tclamp_off - 50e-9
+  meas tran left_out avg v(out) from=$&tleft to=$&tclamp_off
+  meas tran left_shp avg v(xdut.xcore.shp_out) from=$&tleft to=$&tclamp_off
+  let tbefore = tn - 50e-9
+  meas tran before_out avg v(out) from=$&tbefore to=$&tn
+  meas tran before_shp avg v(xdut.xcore.shp_out) from=$&tbefore to=$&tn
+
+  * net current into in in the last 150 ns before the next hit
+  * The flip's own settling still moves csa_out by about 0.1 mV/us there, which reads as about 5 pA.
+  let tquiet = tn - 160e-9
+  let tquiet_end = tquiet + 20e-9
+  let tnext_start = tn - 30e-9
+  let tnext_end = tn - 10e-9
+  meas tran csa_a avg v(xdut.xcore.csa_out) from=$&tquiet to=$&tquiet_end
+  meas tran csa_b avg v(xdut.xcore.csa_out) from=$&tnext_start to=$&tnext_end
+  let net_pa = -50e-15*(csa_b - csa_a)/(tnext_start - tquiet)*1e12
+
   let p_out = (base - pk_out)*1e3
   let p_shp = (shp_base - pk_shp)*1e3
   let delay = (tdet - t0)*1e9
-  let release = (tclamp_off - tn)*1e9
-  let dev = max(abs(clamp_hi - base), abs(clamp_lo - base))*1e3
-  echo "hit $&k peak_out_mv $&p_out peak_shp_mv $&p_shp detect_ns $&delay release_vs_next_ns $&release clamp_dev_mv $&dev"
+  let release = (tn - tclamp_off)*1e9
+  let left_out_mv = (left_out - base)*1e3
+  let left_shp_mv = (left_shp - shp_base)*1e3
+  let before_out_mv = (before_out - base)*1e3
+  let before_shp_mv = (before_shp - shp_base)*1e3
+  echo "hit $&k peak_out_mv $&p_out peak_shp_mv $&p_shp detect_ns $&delay release_before_next_ns $&release"
+  echo "hit $&k clamp_leaves_out_mv $&left_out_mv clamp_leaves_shp_mv $&left_shp_mv out_before_next_mv $&before_out_mv shp_before_next_mv $&before_shp_mv net_in_pa $&net_pa"
   if k = 0
     let first = p_out
   end
@@ -98,8 +123,6 @@ while k < 30
   end
   let k = k + 1
 end
-meas tran sink_after avg v(xdut.xcore.sink_g) from=63u to=64u
-echo "sink gate before $&sink_before V, after $&sink_after V"
 
 * count the hit pulses
 * Count on the 5 ns grid of the analysis: the loop reads every point, and the raw waveform has hundreds of
