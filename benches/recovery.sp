@@ -61,7 +61,9 @@ let shp_start = v(xdut.shp_out)
 let vbl_start = v(vref)
 let out_rest = v(out)
 echo "recovery: shp_out rests at $&shp_start V, out at $&out_rest V, vref at $&vbl_start V"
+let cap_rest = out_rest - shp_start
 set out_rest = "$&out_rest"
+set cap_rest = "$&cap_rest"
 let out_start = 0.91*shp_start
 alterparam vstart = $&out_start
 alterparam reset_level = 0
@@ -70,25 +72,35 @@ reset
 * run from the empty capacitor
 tran 10n 20u
 let thr = 0.5*v(dvdd)[0]
+* Follow shp_out in the baseline, since the servo's reset preset moves the whole shaper for
+* milliseconds. The baseline is then shp_out plus the coupling capacitor's rest voltage.
 let base = $out_rest
+let cap_base = $cap_rest
 meas tran vbl avg v(vref) from=18u to=20u
 meas tran out_end avg v(out) from=18u to=20u
-let start_mv = abs(v(out)[0] - base)*1e3
-let end_mv = (out_end - base)*1e3
-echo "recovery: out starts $&start_mv mV from its rest level and ends $&end_mv mV from it"
+meas tran shp_end avg v(xdut.shp_out) from=18u to=20u
+let start_mv = abs(v(out)[0] - v(xdut.shp_out)[0] - cap_base)*1e3
+let end_mv = (out_end - shp_end - cap_base)*1e3
+let shaper_mv = (shp_end - v(xdut.shp_out)[0])*1e3
+echo "recovery: out starts $&start_mv mV from its baseline and ends $&end_mv mV from it; shp_out has moved $&shaper_mv mV"
 
-* find the last time out is more than 1 mV from its rest level
-echo "recovery: scanning out against its rest level"
-linearize v(out) v(disc)
-let far = abs(v(out) - tran1.base) gt 1e-3
+* find the last time out is more than 1 mV from its baseline
+echo "recovery: scanning out against its baseline"
+linearize v(out) v(xdut.shp_out) v(disc)
+let far = abs(v(out) - v(xdut.shp_out) - tran1.cap_base) gt 1e-3
+let far2 = abs(v(out) - v(xdut.shp_out) - tran1.cap_base) gt 2e-3
 let high = v(disc) gt tran1.thr
 let n = length(far)
 let k = 0
 let last_far = 0
+let last_far2 = 0
 let last_high = 0
 while k < n
   if far[k] > 0
     let last_far = k
+  end
+  if far2[k] > 0
+    let last_far2 = k
   end
   if high[k] > 0
     let last_high = k
@@ -97,6 +109,8 @@ while k < n
 end
 let t_far = time[last_far]*1e6
 let t_high = time[last_high]*1e6
+let t_far2 = time[last_far2]*1e6
+echo "recovery: out is last more than 2 mV from its baseline at $&t_far2 us"
 set recover = "$&t_far"
 set disc_low = "$&t_high"
 setplot tran1
