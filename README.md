@@ -53,7 +53,7 @@ not those of a working channel. ngspice has no periodic noise analysis, so the E
 | in | analog in | strip electrode, collects holes |
 | out | analog out | shaper output after the base-line restorer, pulses go from `vref` towards vss, drives an external 0.5 pF peak detector |
 | vref | analog out | the baseline `vbl`, reference for the threshold DAC |
-| vth | analog in | discriminator threshold, `vref` − 27.5 mV for 500 e⁻ |
+| vth | analog in | discriminator threshold, `vref` − 22.5 mV for 500 e⁻ at the typical 44.9 µV/e⁻, the same voltage at every corner |
 | hit | digital out | one clock-long pulse for each counted hit |
 | clk | digital in | 40 MHz sequencer clock |
 | rst_n | digital in | asynchronous reset, active low; holds `csa_out` at `in` and the servo still |
