@@ -26,7 +26,7 @@ Ismall 0 in pulse(0 {ismall} {tfirst+20*period} 1n 1n 9n {period} 10)
 
 * clock, 39.5 MHz so that the hits sweep every clock phase
 * Shape each edge as a driver's output does, 1 ns from 10 to 90% and without corners.
-* A trapezoid's four corners a period cost the solver about 60 time points.
+* A trapezoid's four corners a period cost the solver about 30 time points.
 Bclk clk_drive 0 v = {dvdd/2}*(1 + sin(pi/2*max(-1, min(1, 4.75*sin(2*pi/tclk*(time-7.5n))))))
 * Add a 1 uV sawtooth whose corners fall 50 ps after each crossing, so that the logic sees
 * every edge at its own time and not at the next 5 ns step.
