@@ -15,7 +15,7 @@ Iextra 0 in dc 0
 * shaper and what follows it are left out to keep the operating point well posed.
 xbias vdd 0 ib_csa ib_servo ib_shaper ib_blr ib_disc bias
 xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf csa_vcs csa_vg2 csa_vg3 csa_n1 csa_n3 vdd 0 csa_core
-xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa vdd 0 csa_bias
+xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa rst vdd 0 csa_bias
 xservo in csa_out sink_g servo_hold servo_hold_b rst rst_b vbl vrf ib_servo vdd 0 csa_servo
 xpzc csa_out sh_in vrf vdd 0 pzc
 Cw_in in 0 25f

@@ -14,11 +14,11 @@ Itest 0 in dc 0 ac 0
 * channel blocks as in the channel core, the servo output split from the sink gate
 xbias vdd 0 ib_csa ib_servo ib_shaper ib_blr ib_disc bias
 xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_core vrf csa_vcs csa_vg2 csa_vg3 csa_n1 csa_n3 vdd 0 csa_core
-xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa vdd 0 csa_bias
+xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa rst vdd 0 csa_bias
 xservo in csa_out sink_servo servo_hold servo_hold_b rst rst_b vref vrf ib_servo vdd 0 csa_servo
 xpzc csa_out sh_in vrf vdd 0 pzc
 xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd 0 shaper
-xblr shp_out out hold hold_b vref ib_blr vdd 0 blr
+xblr shp_out out hold hold_b rst rst_b vref ib_blr vdd 0 blr
 xdisc out vth disc_o ib_disc vdd 0 disc
 
 * top-level routing as in the channel core

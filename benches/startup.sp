@@ -13,6 +13,7 @@ Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease + 2n} {dvdd})
 Rrst rst_src rst_pin 1k
 xrstbuf rst_n rst_pin dvdd 0 sg13g2_buf_1
 xrst rst rst_n dvdd 0 sg13g2_inv_1
+xrstb rst_b rst dvdd 0 sg13g2_inv_1
 
 * control lines as the sequencer sets them during and after reset
 * Both flip phases are on and the servo is held while rst_n is low.
@@ -45,14 +46,14 @@ Vm_disc m_disc ib_disc 0
 xstrip in 0 strip
 xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf vcs vg2 vg3 n1 n3 vdd_core 0 csa_core
 xcsabias n1 n3 vg2 vg3 vcs ib_csa rst vdd_boost 0 csa_bias
-xservo in csa_out sink_g servo_hold servo_hold_b vref vrf ib_servo vdd 0 csa_servo
+xservo in csa_out sink_g servo_hold servo_hold_b rst rst_b vref vrf ib_servo vdd 0 csa_servo
 Vm_core vdd vdd_core 0
 Vm_boost vdd vdd_boost 0
 
 * the other blocks as the bias loads
 xpzc csa_out sh_in vrf vdd 0 pzc
 xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd 0 shaper
-xblr shp_out out hold hold_b vref ib_blr vdd 0 blr
+xblr shp_out out hold hold_b rst rst_b vref ib_blr vdd 0 blr
 xdisc out vth disc_o ib_disc vdd 0 disc
 Rth vref vth 10k
 Cth vth 0 0.2p
