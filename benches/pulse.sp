@@ -48,8 +48,8 @@ Cload out 0 0.5p
 + v(xdut.vrf)={vdd-0.65} v(xdut.csa_n1)={vdd-0.2} v(xdut.xcsabias.vref1)={vdd-0.2} v(xdut.csa_vg2)={vdd-0.8}
 + v(xdut.xcsabias.vcp)={vdd-0.75} v(xdut.xcsabias.s1)={vdd-0.55} v(xdut.xcsabias.na)={vdd-0.16} v(xdut.csa_vg3)=0.72
 + v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xservo.tail)={vdd-0.11}
-+ v(xdut.sink_g)={vsink_guess} v(xdut.xservo.o)={vsink_guess} v(xdut.xservo.m)={vsink_guess} v(xdut.xservo.vz)=0.65 v(xdut.xservo.n2)=0.53
-+ v(xdut.xservo.nf)=0.3 v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
++ v(xdut.sink_g)={vsink_guess} v(xdut.xservo.o)={vsink_guess} v(xdut.xservo.m)={vsink_guess}
++ v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
 + v(xdut.shp_out)={vin_guess-0.013} v(out)={vin_guess-0.013}
 
 .control
@@ -88,10 +88,10 @@ let idle_power_mw = -(vdd_current*vdd_level + dvdd_current*dvdd_level)*1e3
 print idle_power_mw
 
 * find the clamp release of this hit and the next hit's peak
-* The release comes 47 clock counts after the synchronised disc edge, which
+* The release comes 43 clock counts after the synchronised disc edge, which
 * lags the edge by 1 to 2 cycles of 25 ns. The next hit comes 2 us later.
 meas tran tdisc when v(disc)={dvdd/2} rise=1 from=2u
-let release_us = (tdisc - 2e-6)*1e6 + (47 + 1.5)*0.025
+let release_us = (tdisc - 2e-6)*1e6 + (43 + 1.5)*0.025
 let delay_us = peaking_us + 2 - release_us
 
 * read the step response from csa_out to out at that delay
@@ -113,21 +113,29 @@ print csa_lag_ns
 set peak_keep = $&peak_mv
 set csa_keep = $&csa_uv_per_e
 set share_keep = $&step_share
+set line_keep = $&dvdd_level
 
-* estimate the noise at csa_out that the release samples
-* Noise slower than the delay from the release to the peak is still there at
-* the peak, and the shaper's differentiator removes it, so the sampled part
-* starts at 1/(2 pi delay). The servo loop's noise near 3 kHz would otherwise
-* count as a step. The whole band is printed too.
+* estimate the noise that the release samples
+* While clamped, stage 1 holds sh_in, and the charge on Cpz follows csa_out
+* against sh_in as far as the clamped stage can track it. The release freezes
+* that charge, so the sampled noise is that of v(csa_out, sh_in) with the clamp
+* on. Noise slower than the delay from the release to the peak is still there
+* at the peak, and the shaper's differentiator removes it, so the sampled part
+* starts at 1/(2 pi delay). The noise of csa_out itself, unclamped, is printed
+* beside it.
 let f_low = 1/(2*pi*delay_us*1e-6)
-noise v(xdut.csa_out) Ihit dec 20 $&f_low 1g 1
+set low_keep = $&f_low
+noise v(xdut.csa_out) Ihit dec 20 $low_keep 1g 1
 let csa_noise_uv = onoise_total*1e6
-let release_e = csa_noise_uv/$csa_keep*$share_keep
-print csa_noise_uv release_e
+let release_csa_e = csa_noise_uv/$csa_keep*$share_keep
+print csa_noise_uv release_csa_e
+alter vclamp dc = $line_keep
+noise v(xdut.csa_out, xdut.sh_in) Ihit dec 20 $low_keep 1g 1
+alter vclamp dc = 0
+let sampled_uv = onoise_total*1e6
+let release_e = sampled_uv/$csa_keep*$share_keep
+print sampled_uv release_e
 set release_keep = $&release_e
-noise v(xdut.csa_out) Ihit dec 20 10 1g 1
-let release_wide_e = onoise_total*1e6/$csa_keep*$share_keep
-print release_wide_e
 
 * estimate the noise at out
 noise v(out) Ihit dec 20 10 1g 1

@@ -45,9 +45,9 @@ Cload out 0 0.5p
 .nodeset v(in)={vdd-0.46} v(xdut.csa_out)={vdd-0.46} v(vref)={vdd-0.46} v(xdut.xservo.vrep)={vdd-0.46}
 + v(xdut.vrf)={vdd-0.65} v(xdut.csa_n1)={vdd-0.2} v(xdut.xcsabias.vref1)={vdd-0.2} v(xdut.csa_vg2)={vdd-0.8}
 + v(xdut.xcsabias.vcp)={vdd-0.75} v(xdut.xcsabias.s1)={vdd-0.55} v(xdut.xcsabias.na)={vdd-0.16} v(xdut.csa_vg3)=0.72
-+ v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xcore.ns)=0.38 v(xdut.xservo.tail)={vdd-0.11}
-+ v(xdut.sink_g)=0.52 v(xdut.xservo.o)=0.52 v(xdut.xservo.m)=0.52 v(xdut.xservo.vz)=0.65 v(xdut.xservo.n2)=0.53
-+ v(xdut.xservo.nf)=0.3 v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
++ v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xservo.tail)={vdd-0.11}
++ v(xdut.sink_g)=0.52 v(xdut.xservo.o)=0.52 v(xdut.xservo.m)=0.52
++ v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
 
 * Start out where the supply ramp leaves it with the coupling capacitor empty.
 * shp_out rises to its rest level through the 5.5 pF into the 0.5 pF load and the input gates, so out
