@@ -61,7 +61,8 @@ Cload out 0 0.5p
 save v(xdut.csa_out) v(in)
 
 * find a working operating point, then run the two flips
-* A start is taken once csa_out sits within 5 mV of in before the first hit.
+* A start is taken once csa_out sits within 100 mV of in before the first hit. A
+* broken start leaves it 0.3 V or more away, and a servo offset leaves it far nearer.
 set guess_in = ( 0.46 0.46 0.49 0.42 0.49 0.42 0.46 0.49 0.42 )
 set guess_sink = ( 0.52 0.6 0.6 0.47 0.47 0.6 0.47 0.52 0.52 )
 set started = 0
@@ -89,7 +90,7 @@ foreach try 1 2 3 4 5 6 7 8 9
     meas tran after2 avg v(xdut.csa_out) from=6.5u to=7.0u
     meas tran hit1 min v(xdut.csa_out) from=1.5u to=2.2u
     meas tran hit2 min v(xdut.csa_out) from=5.0u to=5.7u
-    if abs(before1 - in_before) < 5m
+    if abs(before1 - in_before) < 0.1
       set started = 1
     else
       echo "jump: start $try left csa_out at $&before1 V against in at $&in_before V"

@@ -56,9 +56,9 @@ Rhold hold_src hold 1k
 Vholdb holdb_src 0 dc {dvdd}
 Rholdb holdb_src hold_b 1k
 
-* threshold DAC, 500 e- below vref at the typical gain
+* threshold DAC, vref - 21.3 mV, 500 e- at the typical 42.7 uV/e- of the extracted core
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -22.3m
+Vthoff vth_dac vth_ref dc -21.3m
 Rth vth_dac vth 10k
 
 .option rshunt=5e11
@@ -69,35 +69,34 @@ Rth vth_dac vth 10k
 
 .control
 * each loop from a working operating point
-* A start is taken once csa_out sits within 5 mV of in, and reset undoes every alter.
-* The servo loop is taken at
-* 0, 50 pA and 1 nA of leakage, then the CSA and the restorer at 50 pA.
-set leakages = ( -50p 0 950p 0 0 )
-set cases = ( servo_0pa servo_50pa servo_1na csa blr )
-foreach case 1 2 3 4 5
+* A start is taken once csa_out sits within 100 mV of in, and reset undoes every
+* alter. The servo, CSA and restorer loops are taken at 50 pA from one start,
+* then the servo loop again at 0 and 1 nA. Each start tries at most six guesses,
+* since a failed operating point costs the solver's whole fallback.
+set sink_guesses = ( 0.52 0.6 0.47 0.56 0.65 0.7 )
+set in_guesses = ( 0.46 0.46 0.49 0.42 0.49 0.42 )
+set leakages = ( 0 -50p 950p )
+set cases = ( servo_50pa servo_0pa servo_1na )
+foreach case 1 2 3
   set started = 0
-  foreach sink_guess 0.52 0.6 0.47 0.56 0.65 0.7
-    foreach in_guess 0.46 0.49 0.42 0.52
-      if $started = 0
-        alterparam guess_in = $in_guess
-        alterparam guess_sink = $sink_guess
-        reset
-        alter iextra dc = $leakages[$case]
-        op
-        if abs(v(csa_out) - v(in)) < 5m
-          set started = 1
-        else
-          echo "loops: $cases[$case] start from $in_guess and $sink_guess left csa_out at $&v(csa_out) V against in at $&v(in) V"
-        end
+  foreach try 1 2 3 4 5 6
+    if $started = 0
+      alterparam guess_in = $in_guesses[$try]
+      alterparam guess_sink = $sink_guesses[$try]
+      reset
+      alter iextra dc = $leakages[$case]
+      op
+      if abs(v(csa_out) - v(in)) < 0.1
+        set started = 1
+        set line_level = "$&v(line_high)"
+      else
+        echo "loops: $cases[$case] start $try left csa_out at $&v(csa_out) V against in at $&v(in) V"
       end
     end
   end
-  if $started = 0
-    echo "loops: $cases[$case] has no working operating point, no figure"
-  end
 
   * servo loop, voltage then current injection, combined
-  if $started = 1 and $case < 4
+  if $started = 1
     alter vprobe ac = 1
     ac dec 20 1 10meg
     set voltage_run = $curplot
@@ -110,6 +109,8 @@ foreach case 1 2 3 4 5
     let ti = -{$current_run}.i(vprobe)/({$current_run}.i(vprobe) + 1)
     let loop = (tv*ti - 1)/(tv + ti + 2)
     wrdata loop_$cases[$case].data loop
+  else
+    echo "loops: $cases[$case] has no working operating point, no figure"
   end
 
   * CSA loop from its closed-loop transimpedance
@@ -117,7 +118,7 @@ foreach case 1 2 3 4 5
   * open at signal frequencies, Rf and Cf are fitted at 1 kHz, where the loop gain
   * is near its DC value, and the transimpedance against theirs gives A = T/(1 + T).
   * The fit carries 1e-9 more so that A never reaches 1.
-  if $started = 1 and $case = 4
+  if $started = 1 and $case = 1
     alter lbreak = 1e12
     alter cbreak = 1
     alter itest ac = 1
@@ -138,15 +139,17 @@ foreach case 1 2 3 4 5
   end
 
   * restorer loop from the impedance at out with and without its transconductor
-  if $started = 1 and $case = 5
+  if $started = 1 and $case = 1
     alter iout ac = 1
     ac dec 20 1 10meg
     set closed_run = $curplot
-    alter vhold dc = $&v(line_high)[0]
+    alter vhold dc = $line_level
     alter vholdb dc = 0
     ac dec 20 1 10meg
     set open_run = $curplot
     alter iout ac = 0
+    alter vhold dc = 0
+    alter vholdb dc = $line_level
     let loop = {$open_run}.v(out)/{$closed_run}.v(out) - 1
     wrdata loop_blr.data loop
   end

@@ -47,19 +47,33 @@ def phase_margin(points):
 
 
 def main():
-    """Print each loop's margin and the worst of each group."""
+    """Print each loop's margin and the worst of each group.
+
+    A group with a table that is missing or unreadable gets no figure, so its
+    row fails, and the other groups are still printed.
+    """
     folder = os.environ.get("SIGNOFF_DIR", ".")
     groups = {}
+    broken = set()
     printed = set()
     for name in sys.argv[1:]:
         group, _, case = name.partition(":")
-        margin = phase_margin(read_table(os.path.join(folder, f"loop_{case or group}.data")))
+        groups.setdefault(group, [])
+        try:
+            margin = phase_margin(read_table(os.path.join(folder, f"loop_{case or group}.data")))
+        except (OSError, ValueError) as error:
+            print(f"margins: {error}; no figure for pm_{group}_deg", file=sys.stderr)
+            broken.add(group)
+            continue
         if case and case not in printed:
             print(f"pm_{case}_deg = {margin:.2f}")
             printed.add(case)
-        groups.setdefault(group, []).append(margin)
+        groups[group].append(margin)
     for group, margins in groups.items():
-        print(f"pm_{group}_deg = {min(margins):.2f}")
+        if group not in broken:
+            print(f"pm_{group}_deg = {min(margins):.2f}")
+    if len(broken) == len(groups):
+        sys.exit(1)
 
 
 if __name__ == "__main__":

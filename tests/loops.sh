@@ -44,7 +44,7 @@ for order in "case:low case:high" "case:high case:low"; do
   awk -v m="$worst" 'BEGIN{exit !(m > 39.9 && m < 40.1)}' && result "worst of two, order $order ($worst)" ok || result "worst of two, order $order ($worst)" bad
 done
 
-# expect a missing, garbled or never-crossing table to fail
+# expect a missing, garbled or never-crossing table to give no figure
 for name in missing garbled flat; do
   if SIGNOFF_DIR=$work python3 benches/margins.py "$name" >/dev/null 2>&1; then
     result "$name table refused" bad
@@ -52,4 +52,12 @@ for name in missing garbled flat; do
     result "$name table refused" ok
   fi
 done
+
+# expect a broken table to void its own group only
+output=$(SIGNOFF_DIR=$work python3 benches/margins.py case:low case:missing other:high 2>/dev/null) || true
+if grep -q '^pm_case_deg' <<<"$output" || ! grep -q '^pm_other_deg = 70.00' <<<"$output"; then
+  result "a missing table voids its group alone" bad
+else
+  result "a missing table voids its group alone" ok
+fi
 exit $failed
