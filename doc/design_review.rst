@@ -28,8 +28,9 @@ that test is not built yet, the row says so, and the missing part is listed in `
      - At slow_hot a 1,100 e⁻ hit crossed the threshold late, and the release at count 27 came after the
        next hit, so 25 of 30 hits counted.
      - blocks count
-     - 40 MHz clock with counts 35, 36, 37 and 47, threshold set from the gain at the loaded ``out``,
-       coupling capacitor at least 10 times the load, comparator delay at most 100 ns.
+     - 40 MHz clock with counts 31, 32, 33 and 43 (first 35, 36, 37 and 47, moved earlier when a hit was
+       missed at slow_hot), threshold set from the gain at the loaded ``out``, coupling capacitor at
+       least 10 times the load, comparator delay at most 100 ns.
      - chain bench at slow_cold and slow_hot with each release time against the next hit in its log;
        the sequencer testbench drives ``disc`` edges at 0.36 and 0.70 µs.
    * - R3

@@ -19,47 +19,43 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 
 ## Results
 
-The CSA core is drawn (`layout/csa_core.py`), and every bench now simulates its extraction. The pulse
-and chain figures below come from its schematic with estimated wire loads, made by
-`signoff sim signoff/algflip.toml BENCH` at commit 2999730, and have not been run again on the
-extraction. The jump rows come from the extracted core at commit 11c7483. There is no model yet. CI
-repeats every figure in `signoff run`. Rows that are not met stand in `signoff/pending` with their
-reasons.
+The CSA core is drawn (`layout/csa_core.py`), and every bench simulates its extraction, with the other
+blocks as schematics. There is no model yet. Each figure below comes from `signoff run
+signoff/algflip.toml` and `signoff run signoff/csa_core.toml` at commit COMMIT, the same runs that CI
+repeats. Rows that are not met stand in `signoff/pending` with their reasons. At slow_cold every bench
+that solves the channel's operating point lands in a second state, with `csa_out` at the upper rail and
+Rf off, so no row has a figure there (`slow_cold_state` in the pending list).
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | count_typical, hits of 30 | 30 | 30 | | | | met |
-| count, hits of 30 | 30 | 30 | no figure (log: 27) | no figure (log: 26) | 30 | open |
-| power, mW | ≤ 1.7 | 0.772 | | | | met |
-| pileup, 20th peak against the first, % | ≤ 5 | 6.04 | no figure (log: 7.43) | no figure (log: 7.37) | 6.09 | open |
-| peaking, µs | 0.8 to 1.25 | 1.060 | 1.164 | 1.288 | 0.862 | open |
-| enc, e⁻ rms (estimate from .noise) | ≤ 80 | 1,235 | 38,327 | 1,282 | 1,247 | open |
-| jump, mV (extracted core) | ≤ 2 | 0.231 | no figure | 0.204 | 0.301 | open |
-| jump_mismatch, worst of 20 samples, mV (extracted core) | ≤ 2 | 1.06 | 1.25 | 1.21 | 1.25 | met |
+| count, hits of 30 | 30 | 30 | no figure | 30 | no figure | open |
+| power, mW | ≤ 1.7 | 0.818 | | | | met |
+| pileup, 20th peak against the first, % | ≤ 5 | 4.39 | no figure | 4.86 | no figure | open |
+| peaking, µs | 0.8 to 1.25 | 0.990 | no figure | 1.205 | 0.794 | open |
+| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 157.3 | no figure | 209.1 | 152.4 | open |
+| jump, mV | ≤ 2 | 0.97 | no figure | 0.79 | 1.17 | open |
+| jump_mismatch, worst of 20 samples, mV | ≤ 2 | 1.998 | no figure | 1.64 | 1.85 (18 of 20) | open |
+| pm_csa, deg | ≥ 60 | 108.4 | no figure | 99.2 | 111.7 | open |
+| pm_servo at 50 pA, deg | ≥ 45 | 67.3 | no figure | 58.7 | 72.7 | open |
+| pm_blr, deg | ≥ 45 | 89.8 | no figure | 87.6 | 93.4 | open |
+| pm_shaper, deg | ≥ 60 | not measured by a bench | | | | open |
+| startup, µs | ≤ 20 | 5.75 | 8.16 | 6.83 | 4.70 | met |
+| core_jump (drawn core alone), mV | ≤ 2 | 0.97 | no figure | 0.30 | 0.49 | open |
 
-The chain figures come from `signoff sim signoff/algflip.toml chain`, the pulse figures from
-`signoff sim signoff/algflip.toml pulse --corner typ,slow_cold,slow_hot,fast_cold`, and the jump figures
-from `signoff sim signoff/algflip.toml jump --corner typ,slow_cold,slow_hot,fast_cold --samples 20`. On
-the extracted core every mismatch sample gives a figure, but the nominal slow_cold run fails its
-operating point and gives none, so the jump row is open. Where the chain bench misses a hit, a per-hit measure finds no
-detection and sign-off takes no figure from that run; the figures in parentheses are the ones its log
-prints.
-At slow_cold the pulse bench's channel does not reach its operating point, so its figures there are
-not those of a working channel. ngspice has no periodic noise analysis, so the ENC is an estimate from
-`.noise` with the control lines static.
+The project adds rows of its own in `signoff/algflip.toml`:
 
-The drawn core has its own configuration, `signoff/csa_core.toml`, which checks DRC and LVS and runs
-the jump bench on the extracted core with the blocks around it as schematics. Its figures come from
-`signoff run signoff/csa_core.toml` at commit 11c7483, which ends in `SIGNOFF PASS`. The design notes
-give its parasitics.
-
-| Item | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
+| Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| DRC, KLayout deck | no violation | pass | | | | met |
-| LVS, 18 devices and 15 ports | match | pass | | | | met |
-| core_jump, mV | ≤ 2 | 0.232 | 0.614 | 0.205 | 0.303 | met |
-| area, µm² | | 4,150 | | | | |
-| wiring capacitance, fF | | 315.5 | | | | |
+| hold_drift, drift of the held sink, pA/s | ≤ 5 | 10.8 | no figure | 2.2 | 58.9 | open |
+| preset_margin, out above vth after reset, mV | ≥ 0 | 24.0 | 21.7 | 22.6 | 22.7 | met |
+| pm_servo_range, servo margin over 0 to 1 nA, deg | ≥ 45 | 64.2 | no figure | 55.8 | 70.7 | open |
+| recovery, out back within 1 mV from an empty coupling capacitor, µs | ≤ 5 | 20 | 20 | 20 | 20 | open |
+
+The drawn core passes the kit's KLayout DRC and LVS against its schematic (18 devices and 15 ports) in
+`signoff/csa_core.toml`, on 4,150 µm². The design notes give its parasitics. ngspice has no periodic
+noise analysis, so the ENC is an estimate from `.noise` with the control lines static, to which the
+pulse bench adds the noise that the clamp release samples.
 
 ## Pins
 
@@ -68,10 +64,10 @@ give its parasitics.
 | in | analog in | strip electrode, collects holes |
 | out | analog out | shaper output after the base-line restorer, pulses go from `vref` towards vss, drives an external 0.5 pF peak detector |
 | vref | analog out | the baseline `vbl`, reference for the threshold DAC |
-| vth | analog in | discriminator threshold, `vref` − 22.5 mV for 500 e⁻ at the typical 44.9 µV/e⁻, the same voltage at every corner |
+| vth | analog in | discriminator threshold, `vref` − 21.3 mV, the same voltage at every corner (500 e⁻ at 42.7 µV/e⁻, 470 e⁻ at the present typical gain) |
 | hit | digital out | one clock-long pulse for each counted hit |
 | clk | digital in | 40 MHz sequencer clock |
-| rst_n | digital in | asynchronous reset, active low; holds `csa_out` at `in` and the servo still |
+| rst_n | digital in | asynchronous reset, active low; holds `csa_out` at `in`, presets the servo so that the sink starts at 2 nA, shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; after it the sequencer reports no hit for 2,000,000 clock cycles (50 ms) while the servo settles, with the beam off |
 | vdd | supply | analog, 1.08 to 1.32 V |
 | dvdd | supply | sequencer and control-line drivers, at the same voltage as vdd |
 | vss | supply | ground and substrate |
@@ -80,12 +76,12 @@ give its parasitics.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit per block (`bias`, `csa_core`, `csa_servo`, `pzc`, `shaper`, `blr`, `disc`) and `channel.spice`, the top level with the kit cells and the co-simulated sequencer |
+| `circuits/` | one subcircuit per block (`bias`, `csa_core`, `csa_bias`, `csa_servo`, `pzc`, `shaper`, `blr`, `disc`) and `channel.spice`, the top level with the kit cells and the co-simulated sequencer |
 | `layout/` | `csa_core.py`, which draws the CSA core with the kit's PCells, and `csa_core_png.py`, which draws `doc/csa_core_layout.png` from it |
 | `rtl/` | `sequencer.sv`, its d_cosim top and its build rule |
-| `benches/` | the ngspice decks that sign-off runs (`pulse`, `chain`, `jump`) and the strip model |
+| `benches/` | the ngspice decks that sign-off runs (`pulse`, `chain`, `jump`, `loops`, `startup`, `hold`, `preset`, `recovery`), their two post scripts and the strip model |
 | `signoff/` | the sign-off configurations (`algflip.toml` for the channel, `csa_core.toml` for the drawn core), the locked limits and the list of open items |
-| `tests/` | the project's own tests and their inputs |
+| `tests/` | the project's own tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review table |
 
 ## Using it
