@@ -21,17 +21,16 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 
 The CSA core is drawn (`layout/csa_core.py`), and every bench simulates its extraction, with the other
 blocks as schematics. There is no model yet. Each figure below comes from `signoff run
-signoff/algflip.toml` and `signoff run signoff/csa_core.toml` at commit COMMIT, the same runs that CI
-repeats. Rows that are not met stand in `signoff/pending` with their reasons. At slow_cold every bench
+signoff/algflip.toml` and `signoff run signoff/csa_core.toml` in the CI run at commit 3e4c4ec. Rows that are not met stand in `signoff/pending` with their reasons. At slow_cold every bench
 that solves the channel's operating point lands in a second state, with `csa_out` at the upper rail and
 Rf off, so no row has a figure there (`slow_cold_state` in the pending list).
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | count_typical, hits of 30 | 30 | 30 | | | | met |
-| count, hits of 30 | 30 | 30 | no figure | 30 | no figure | open |
+| count, hits of 30 | 30 | 30 | no figure | 30 | 30 | open |
 | power, mW | ≤ 1.7 | 0.818 | | | | met |
-| pileup, 20th peak against the first, % | ≤ 5 | 4.39 | no figure | 4.86 | no figure | open |
+| pileup, 20th peak against the first, % | ≤ 5 | 4.39 | no figure | 4.86 | 3.46 | open |
 | peaking, µs | 0.8 to 1.25 | 0.990 | no figure | 1.205 | 0.794 | open |
 | enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 157.3 | no figure | 209.1 | 152.4 | open |
 | jump, mV | ≤ 2 | 0.97 | no figure | 0.79 | 1.17 | open |
