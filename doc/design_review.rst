@@ -173,8 +173,11 @@ was revised. A second review of the revised plan added R25 to R29.
      - The pulse bench did not reach its operating point at slow_cold, and two slow_cold jump samples
        failed theirs.
      - hides a miss
-     - Nodesets only on nets outside the drawn core, on the bias block's nodes and on the servo.
-     - pulse and jump benches at every corner and sample.
+     - Nodesets on the bias block's nodes and on the servo, and a start retried from a short list of
+       guesses until ``csa_out`` sits near ``in``. Not fixed at slow_cold, where every guess lands in a
+       second state, and the chain bench still carries a nodeset on a node inside the drawn core
+       (both in ``signoff/pending``).
+     - pulse, jump and loops benches at every corner and sample.
    * - R25
      - A MOS servo capacitor's gate current would move the held sink by tens of pA within 30 µs, and the
        hold limit counted no gate tunnelling.
@@ -246,4 +249,5 @@ These cases were found by reading the plan. Each was run on the shortest bench t
      - blocks count after reset
      - The servo's integrator is preset during reset so that the sink starts at 2 nA, and the
        sequencer suppresses ``hit`` for a settling time while still sequencing every edge (R28).
-     - preset bench at every corner (row ``preset_margin``), sequencer testbench.
+     - preset bench at every corner (row ``preset_margin``), sequencer testbench. The planted fault on
+       the preset mirror is not caught by that row (``signoff/pending``).
