@@ -45,8 +45,9 @@ Cload out 0 0.5p
 
 * start every loop near its solution, since the servo gain defeats gmin stepping;
 * 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
-* The control section retries with other guesses for in and the sink gate until the
-* operating point is that of a working CSA.
+* The control section retries with up to three guesses for in and the sink gate until
+* the operating point is that of a working CSA; in CI no start took more than three,
+* and each failed one costs the solver's whole fallback.
 .option rshunt=5e11
 .param guess_in=0.46 guess_sink=0.52
 .nodeset v(xdut.xbias.pgate)={vdd-0.5} v(xdut.xbias.ngate)=0.31 v(xdut.xbias.nsource)=0.07 v(xdut.xbias.startup)=0.03
@@ -63,10 +64,10 @@ save v(xdut.csa_out) v(in)
 * find a working operating point, then run the two flips
 * A start is taken once csa_out sits within 100 mV of in before the first hit. A
 * broken start leaves it 0.3 V or more away, and a servo offset leaves it far nearer.
-set guess_in = ( 0.46 0.46 0.49 0.42 0.49 0.42 0.46 0.49 0.42 )
-set guess_sink = ( 0.52 0.6 0.6 0.47 0.47 0.6 0.47 0.52 0.52 )
+set guess_in = ( 0.46 0.46 0.49 )
+set guess_sink = ( 0.52 0.6 0.6 )
 set started = 0
-foreach try 1 2 3 4 5 6 7 8 9
+foreach try 1 2 3
   if $started = 0
     alterparam guess_in = $guess_in[$try]
     alterparam guess_sink = $guess_sink[$try]

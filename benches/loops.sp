@@ -71,15 +71,15 @@ Rth vth_dac vth 10k
 * each loop from a working operating point
 * A start is taken once csa_out sits within 100 mV of in, and reset undoes every
 * alter. The servo, CSA and restorer loops are taken at 50 pA from one start,
-* then the servo loop again at 0 and 1 nA. Each start tries at most six guesses,
+* then the servo loop again at 0 and 1 nA. Each start tries at most four guesses,
 * since a failed operating point costs the solver's whole fallback.
-set sink_guesses = ( 0.52 0.6 0.47 0.56 0.65 0.7 )
-set in_guesses = ( 0.46 0.46 0.49 0.42 0.49 0.42 )
+set sink_guesses = ( 0.52 0.6 0.47 0.56 )
+set in_guesses = ( 0.46 0.46 0.49 0.42 )
 set leakages = ( 0 -50p 950p )
 set cases = ( servo_50pa servo_0pa servo_1na )
 foreach case 1 2 3
   set started = 0
-  foreach try 1 2 3 4 5 6
+  foreach try 1 2 3 4
     if $started = 0
       alterparam guess_in = $in_guesses[$try]
       alterparam guess_sink = $sink_guesses[$try]
