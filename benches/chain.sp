@@ -56,8 +56,8 @@ Chit hit 0 20f
 + v(xdut.xcore.vrf)={vdd-0.65} v(xdut.xcore.csa_n1)={vdd-0.2} v(xdut.xcore.xcsabias.vref1)={vdd-0.2} v(xdut.xcore.csa_vg2)={vdd-0.8}
 + v(xdut.xcore.xcsabias.vcp)={vdd-0.75} v(xdut.xcore.xcsabias.s1)={vdd-0.55} v(xdut.xcore.xcsabias.na)={vdd-0.16} v(xdut.xcore.csa_vg3)=0.72
 + v(xdut.xcore.csa_n3)=0.33 v(xdut.xcore.xcsabias.nx)=0.29 v(xdut.xcore.xcore.ns)=0.38 v(xdut.xcore.xservo.tail)={vdd-0.11}
-+ v(xdut.xcore.sink_g)=0.52 v(xdut.xcore.xservo.o)=0.52 v(xdut.xcore.xservo.m)=0.52 v(xdut.xcore.xservo.vz)=0.65 v(xdut.xcore.xservo.n2)=0.53
-+ v(xdut.xcore.xservo.nf)=0.3 v(xdut.xcore.xservo.xa)=0.42 v(xdut.xcore.xservo.oa)=0.24 v(xdut.xcore.xservo.ob)=0.24 v(xdut.xcore.xservo.dum)=0.45
++ v(xdut.xcore.sink_g)=0.52 v(xdut.xcore.xservo.o)=0.52 v(xdut.xcore.xservo.m)=0.52
++ v(xdut.xcore.xservo.xa)=0.42 v(xdut.xcore.xservo.oa)=0.24 v(xdut.xcore.xservo.ob)=0.24 v(xdut.xcore.xservo.dum)=0.45
 
 .control
 save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) i(vvdd) i(vdvdd)
