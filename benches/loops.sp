@@ -1,5 +1,7 @@
-algflip loops: loop gains of the CSA, the servo and the restorer
+algflip loops: loop gains of the CSA, the servo, the shaper and the restorer
 .include strip.spice
+* the shaper's network and amplifiers, since the bench instantiates them and not shaper
+.include ../circuits/shaper.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
@@ -17,7 +19,10 @@ xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_core vrf csa_vcs csa_v
 xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa rst vdd 0 csa_bias
 xservo in csa_out sink_servo servo_hold servo_hold_b rst rst_b vref vrf ib_servo vdd 0 csa_servo
 xpzc csa_out sh_in vrf vdd 0 pzc
-xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd 0 shaper
+* shaper as its network and two amplifiers, each output split for its probe
+xshaper sh_in shp_out clamp clamp_b vref ib_shaper stage1 amp1_out compensation1 summing vdd 0 shaper_network
+xamp1 sh_in vref amp1_out compensation1 ib_shaper vdd 0 shaper_amplifier
+xamp2 summing vref amp2_out compensation2 ib_shaper vdd 0 shaper_amplifier
 xblr shp_out out hold hold_b rst rst_b vref ib_blr vdd 0 blr
 xdisc out vth disc_o ib_disc vdd 0 disc
 
@@ -35,6 +40,13 @@ Lbreak probe sink_core 1e-12
 Cbreak sink_core 0 1e-21
 Iprobe 0 sink_core dc 0 ac 0
 
+* shaper loop probes at each amplifier's output
+* The clamp-only Miller capacitor stays on the amplifier's side, since it compensates stage 1.
+Vprobe1 amp1_out stage1 dc 0 ac 0
+Iprobe1 0 stage1 dc 0 ac 0
+Vprobe2 amp2_out shp_out dc 0 ac 0
+Iprobe2 0 shp_out dc 0 ac 0
+
 * restorer test current and the peak detector load
 Iout 0 out dc 0 ac 0
 Cload out 0 0.5p
@@ -49,8 +61,10 @@ Rsh 0 servo_hold 1k
 Rshb line_high servo_hold_b 1k
 Rrst 0 rst 1k
 Rrstb line_high rst_b 1k
-Rclamp 0 clamp 1k
-Rclampb line_high clamp_b 1k
+Vclamp clamp_src 0 dc 0
+Rclamp clamp_src clamp 1k
+Vclampb clampb_src 0 dc {dvdd}
+Rclampb clampb_src clamp_b 1k
 Vhold hold_src 0 dc 0
 Rhold hold_src hold 1k
 Vholdb holdb_src 0 dc {dvdd}
@@ -70,7 +84,7 @@ Rth vth_dac vth 10k
 .control
 * each loop from a working operating point
 * A start is taken once csa_out sits within 100 mV of in, and reset undoes every
-* alter. The servo, CSA and restorer loops are taken at 50 pA from one start,
+* alter. The servo, CSA, restorer and shaper loops are taken at 50 pA from one start,
 * then the servo loop again at 0 and 1 nA. Each start tries at most six guesses,
 * since a failed operating point costs the solver's whole fallback.
 set sink_guesses = ( 0.52 0.6 0.47 0.56 0.65 0.7 )
@@ -152,6 +166,41 @@ foreach case 1 2 3
     alter vholdb dc = $line_level
     let loop = {$open_run}.v(out)/{$closed_run}.v(out) - 1
     wrdata loop_blr.data loop
+  end
+
+  * shaper loops, each amplifier free and clamped, voltage then current injection
+  if $started = 1 and $case = 1
+    set vprobes = ( vprobe1 vprobe2 )
+    set iprobes = ( iprobe1 iprobe2 )
+    set drivers = ( amp1_out amp2_out )
+    set loads = ( stage1 shp_out )
+    foreach state 1 2
+      if $state = 2
+        alter vclamp dc = $line_level
+        alter vclampb dc = 0
+        set names = ( shaper1_clamped shaper2_clamped )
+      else
+        set names = ( shaper1_free shaper2_free )
+      end
+      op
+      echo "loops: shaper with clamp at $&v(clamp) V, stage1 at $&v(stage1) V, shp_out at $&v(shp_out) V, vref at $&v(vref) V, csa_out at $&v(csa_out) V, in at $&v(in) V"
+      foreach stage 1 2
+        alter $vprobes[$stage] ac = 1
+        ac dec 20 1 1g
+        set voltage_run = $curplot
+        alter $vprobes[$stage] ac = 0
+        alter $iprobes[$stage] ac = 1
+        ac dec 20 1 1g
+        set current_run = $curplot
+        alter $iprobes[$stage] ac = 0
+        let tv = -{$voltage_run}.v($drivers[$stage])/{$voltage_run}.v($loads[$stage])
+        let ti = -{$current_run}.i($vprobes[$stage])/({$current_run}.i($vprobes[$stage]) + 1)
+        let loop = (tv*ti - 1)/(tv + ti + 2)
+        wrdata loop_$names[$stage].data loop
+      end
+    end
+    alter vclamp dc = 0
+    alter vclampb dc = $line_level
   end
 end
 .endc

@@ -62,15 +62,19 @@ XR7 n6 n7 vss rppd w=0.5u l=206.86u
 XR8 n7 b  vss rppd w=0.5u l=206.86u
 .ends shaper_ladder
 
-.subckt shaper sh_in shp_out clamp clamp_b vbl ib_shaper vdd vss
+* Shaper network, everything but the two amplifiers
+* The loops bench breaks each amplifier's output at these ports.
+*   port           in the shaper   what it is
+*   stage1         stage1          stage 1 output into its feedback and stage 2
+*   stage1_boost   stage1          output side of the clamp-only Miller capacitor
+*   compensation1  compensation1   stage 1 Miller node
+*   summing        summing         stage 2 input
+.subckt shaper_network sh_in shp_out clamp clamp_b vbl ib_shaper stage1 stage1_boost compensation1 summing vdd vss
 
 * bias reference
 XMdiode ib_shaper ib_shaper vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
-* stage 1, CR with charge gain Cpz/C1
-Xamp1 sh_in vbl stage1 compensation1 ib_shaper vdd vss shaper_amplifier
-
-* feedback, 806 kOhm and 0.5 pF
+* stage 1 feedback, 806 kOhm and 0.5 pF
 XR1 stage1 sh_in vss shaper_ladder
 XC1 sh_in stage1 cap_cmim w=18u l=18.4u
 
@@ -78,7 +82,7 @@ XC1 sh_in stage1 cap_cmim w=18u l=18.4u
 Xclamp1 stage1 sh_in clamp clamp_b vdd vss shaper_switch
 * Take back the switch's charge on the sh_in side, where it would stay on C1 after the release.
 Xclamp1_dummy sh_in clamp clamp_b vdd vss shaper_dummy
-Xboost compensation1 stage1 vbl clamp clamp_b vdd vss shaper_boost
+Xboost compensation1 stage1_boost vbl clamp clamp_b vdd vss shaper_boost
 
 * stage 2, multiple-feedback low-pass with two real poles
 * Q is 0.5 with Ca = 9 C2 and R3 = R2/9, gain R2/Rin = 8
@@ -87,7 +91,6 @@ XCa lowpass vss cap_cmim w=55u l=55.2u
 XR3 lowpass summing vss rppd w=0.5u l=185.04u
 XR2 lowpass shp_out vss shaper_ladder
 XC2 summing shp_out cap_cmim w=18u l=18.4u
-Xamp2 summing vbl shp_out compensation2 ib_shaper vdd vss shaper_amplifier
 
 * Speed stage 2 up twentyfold while clamped instead of shorting C2.
 * Its DC gain stays 8, so it settles at its own rest level whatever the offsets of both amplifiers.
@@ -103,5 +106,18 @@ Xsum_fast lowpass lowpass_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
 Xsum_dummy lowpass_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
 * Ca holds the charge that the switch leaves on its side, so it gets a dummy too.
 Xsum_dummy_ca lowpass clamp clamp_b vdd vss shaper_dummy n=8u p=4u
+
+.ends shaper_network
+
+.subckt shaper sh_in shp_out clamp clamp_b vbl ib_shaper vdd vss
+
+* network, bias reference and clamp
+Xnetwork sh_in shp_out clamp clamp_b vbl ib_shaper stage1 stage1 compensation1 summing vdd vss shaper_network
+
+* stage 1, CR with charge gain Cpz/C1
+Xamp1 sh_in vbl stage1 compensation1 ib_shaper vdd vss shaper_amplifier
+
+* stage 2, multiple-feedback low-pass
+Xamp2 summing vbl shp_out compensation2 ib_shaper vdd vss shaper_amplifier
 
 .ends shaper
