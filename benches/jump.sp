@@ -45,11 +45,11 @@ Cload out 0 0.5p
 
 * start every loop near its solution, since the servo gain defeats gmin stepping;
 * 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
-* The control section retries with up to three guesses for in and the sink gate until
-* the operating point is that of a working CSA; in CI no start took more than three,
-* and each failed one costs the solver's whole fallback.
+* The control section tries two guesses for in and the sink gate, and then
+* the temperature sweep of start.inc, until the operating point is that of a working CSA.
 .option rshunt=5e11
 .param guess_in=0.46 guess_sink=0.52
+.if (start_sweep == 0)
 .nodeset v(xdut.xbias.pgate)={vdd-0.5} v(xdut.xbias.ngate)=0.31 v(xdut.xbias.nsource)=0.07 v(xdut.xbias.startup)=0.03
 + v(in)={vdd-guess_in} v(xdut.csa_out)={vdd-guess_in} v(vref)={vdd-guess_in} v(xdut.xservo.vrep)={vdd-guess_in}
 + v(xdut.vrf)={vdd-0.65} v(xdut.csa_n1)={vdd-0.2} v(xdut.xcsabias.vref1)={vdd-0.2} v(xdut.csa_vg2)={vdd-0.8}
@@ -57,67 +57,91 @@ Cload out 0 0.5p
 + v(xdut.csa_n3)=0.33 v(xdut.xcsabias.nx)=0.29 v(xdut.xservo.tail)={vdd-0.11}
 + v(xdut.sink_g)={guess_sink} v(xdut.xservo.o)={guess_sink} v(xdut.xservo.m)={guess_sink}
 + v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
+.else
+.ic v(in)={start1+start1_lo*1e-5} v(xdut.csa_out)={start2+start2_lo*1e-5}
++ v(xdut.sink_g)={start3+start3_lo*1e-5} v(xdut.vrf)={start4+start4_lo*1e-5}
+.endif
 
+* find a working operating point
+* A start is taken once csa_out sits within 100 mV of in. A broken start leaves it
+* 0.3 V or more away, and a servo offset leaves it far nearer.
 .control
-save v(xdut.csa_out) v(in)
-
-* find a working operating point, then run the two flips
-* A start is taken once csa_out sits within 100 mV of in before the first hit. A
-* broken start leaves it 0.3 V or more away, and a servo offset leaves it far nearer.
-set guess_in = ( 0.46 0.46 0.49 )
-set guess_sink = ( 0.52 0.6 0.6 )
-set started = 0
-foreach try 1 2 3
-  if $started = 0
+set start_nodes = ( in xdut.csa_out xdut.sink_g xdut.vrf )
+set guess_in = ( 0.46 0.46 )
+set guess_sink = ( 0.52 0.6 )
+set start_needed = 1
+foreach try 1 2
+  if $start_needed = 1
     alterparam guess_in = $guess_in[$try]
     alterparam guess_sink = $guess_sink[$try]
     reset
-    tran 2n 7.2u
-
-    * preset sentinels so that a failed measurement cannot leave a stale value
-    let before1 = 1e6
-    let after1 = -1e6
-    let before2 = 1e6
-    let after2 = -1e6
-    let hit1 = 1e6
-    let hit2 = 1e6
-    let in_before = -1e6
-
-    * measure the baseline before each hit and after each flip
-    meas tran before1 avg v(xdut.csa_out) from=0.70u to=0.95u
-    meas tran in_before avg v(in) from=0.70u to=0.95u
-    meas tran after1 avg v(xdut.csa_out) from=3.0u to=3.5u
-    meas tran before2 avg v(xdut.csa_out) from=4.2u to=4.45u
-    meas tran after2 avg v(xdut.csa_out) from=6.5u to=7.0u
-    meas tran hit1 min v(xdut.csa_out) from=1.5u to=2.2u
-    meas tran hit2 min v(xdut.csa_out) from=5.0u to=5.7u
-    if abs(before1 - in_before) < 0.1
-      set started = 1
+    op
+    if abs(v(xdut.csa_out) - v(in)) < 0.1
+      set start_needed = 0
     else
-      echo "jump: start $try left csa_out at $&before1 V against in at $&in_before V"
+      echo "jump: guess $try left csa_out at $&v(xdut.csa_out) V against in at $&v(in) V"
     end
   end
 end
+.endc
+.include start.inc
+
+* run the two flips
+.control
+save v(xdut.csa_out) v(in)
+set started = 0
+if $start_needed = 0 or $start_ok = 1
+  tran 2n 7.2u
+
+  * preset sentinels so that a failed measurement cannot leave a stale value
+  let before1 = 1e6
+  let after1 = -1e6
+  let before2 = 1e6
+  let after2 = -1e6
+  let hit1 = 1e6
+  let hit2 = 1e6
+  let in_before = -1e6
+
+  * measure the baseline before each hit and after each flip
+  meas tran before1 avg v(xdut.csa_out) from=0.70u to=0.95u
+  meas tran in_before avg v(in) from=0.70u to=0.95u
+  meas tran after1 avg v(xdut.csa_out) from=3.0u to=3.5u
+  meas tran before2 avg v(xdut.csa_out) from=4.2u to=4.45u
+  meas tran after2 avg v(xdut.csa_out) from=6.5u to=7.0u
+  meas tran hit1 min v(xdut.csa_out) from=1.5u to=2.2u
+  meas tran hit2 min v(xdut.csa_out) from=5.0u to=5.7u
+  let start_mv = (before1 - in_before)*1e3
+  print start_mv
+  if abs(start_mv) < 3
+    set started = 1
+  else
+    echo "jump: the start left csa_out $&start_mv mV from in before the first hit, no figure"
+  end
+else
+  echo "jump: no working operating point, no figure"
+end
 
 * report both jumps and the worse magnitude
-let jump1_mv = (after1 - before1) * 1000
-let jump2_mv = (after2 - before2) * 1000
-let step1_mv = (before1 - hit1) * 1000
-let step2_mv = (before2 - hit2) * 1000
+if $started = 1
+  let jump1_mv = (after1 - before1) * 1000
+  let jump2_mv = (after2 - before2) * 1000
+  let step1_mv = (before1 - hit1) * 1000
+  let step2_mv = (before2 - hit2) * 1000
 
-* a hit that does not move csa_out by about Q/Cf means a broken operating point
-if abs(jump1_mv) < 1000 and abs(jump2_mv) < 1000 and step1_mv > 4 and step1_mv < 10 and step2_mv > 4 and step2_mv < 10
-  let jump_mv = abs(jump1_mv)
-  if abs(jump2_mv) > jump_mv
-    let jump_mv = abs(jump2_mv)
+  * a hit that does not move csa_out by about Q/Cf means a broken operating point
+  if abs(jump1_mv) < 1000 and abs(jump2_mv) < 1000 and step1_mv > 4 and step1_mv < 10 and step2_mv > 4 and step2_mv < 10
+    let jump_mv = abs(jump1_mv)
+    if abs(jump2_mv) > jump_mv
+      let jump_mv = abs(jump2_mv)
+    end
+    print step1_mv
+    print step2_mv
+    print jump1_mv
+    print jump2_mv
+    print jump_mv
+  else
+    echo "jump: a measurement failed or the hit did not register, no figure"
   end
-  print step1_mv
-  print step2_mv
-  print jump1_mv
-  print jump2_mv
-  print jump_mv
-else
-  echo "jump: a measurement failed or the hit did not register, no figure"
 end
 .endc
 .end
