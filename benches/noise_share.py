@@ -6,6 +6,7 @@ import sys
 
 BLOCKS = ["bias", "csa_core", "csa_bias", "csa_servo", "pzc", "shaper", "blr", "disc", "strip"]
 MARKER = "noise at out by device"
+NO_NOISE = "pulse: a noise analysis started from a broken operating point, no noise figure"
 
 
 def fail(message):
@@ -58,6 +59,11 @@ def main():
         deck = open(deck_path, encoding="utf-8", errors="replace").read()
     except OSError as error:
         fail(f"cannot read the run: {error}")
+
+    # A run whose bench withheld its noise figures gets none here either
+    if NO_NOISE in log and MARKER not in log:
+        print("noise_share: the bench printed no noise figure, so no share is printed", file=sys.stderr)
+        return
 
     # Read the gain and the device totals after the marker
     gain = re.findall(r"^gain_uv_per_e = (\S+)$", log, re.M)

@@ -44,6 +44,7 @@ Cload out 0 0.5p
 * tells apart, and a sink gate guess 80 mV off fails at slow_cold.
 .option rshunt=5e11
 .param vin_guess={vdd - 0.43 - 0.5*(1.2 - vdd)} vsink_guess={0.52 + 0.7*(1.2 - vdd)}
+.if (start_sweep == 0)
 .nodeset v(in)={vin_guess} v(xdut.csa_out)={vin_guess} v(vref)={vin_guess} v(xdut.xservo.vrep)={vin_guess}
 + v(xdut.vrf)={vdd-0.65} v(xdut.csa_n1)={vdd-0.2} v(xdut.xcsabias.vref1)={vdd-0.2} v(xdut.csa_vg2)={vdd-0.8}
 + v(xdut.xcsabias.vcp)={vdd-0.75} v(xdut.xcsabias.s1)={vdd-0.55} v(xdut.xcsabias.na)={vdd-0.16} v(xdut.csa_vg3)=0.72
@@ -51,24 +52,48 @@ Cload out 0 0.5p
 + v(xdut.sink_g)={vsink_guess} v(xdut.xservo.o)={vsink_guess} v(xdut.xservo.m)={vsink_guess}
 + v(xdut.xservo.xa)=0.42 v(xdut.xservo.oa)=0.24 v(xdut.xservo.ob)=0.24 v(xdut.xservo.dum)=0.45
 + v(xdut.shp_out)={vin_guess-0.013} v(out)={vin_guess-0.013}
+.else
+.ic v(in)={start1+start1_lo*1e-5} v(xdut.csa_out)={start2+start2_lo*1e-5}
++ v(xdut.sink_g)={start3+start3_lo*1e-5} v(xdut.vrf)={start4+start4_lo*1e-5}
+.endif
 
-.control
-* run the hit, retrying other sink gate guesses
+* find a working operating point, retrying another sink gate guess
 * The servo has a second, latched solution (sink off, csa_out at the rail), and
-* slow_cold and slow_hot need guesses 0.15 V apart at the same supply. The
-* transient's first point is its operating point.
-tran 2n 6u
-let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
-foreach guess 0.46 0.60 0.53
-  if offset_mv > 10
+* slow_cold and slow_hot need guesses 0.15 V apart at the same supply. Where
+* both guesses fail, start.inc starts the transient from a temperature sweep.
+.control
+set start_nodes = ( in xdut.csa_out xdut.sink_g xdut.vrf )
+set start_needed = 1
+op
+foreach guess 0.46 0.60
+  if abs(v(xdut.csa_out) - v(in)) > 0.01
     alterparam vsink_guess = $guess
     reset
-    tran 2n 6u
-    let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
+    op
+    let offset_mv = abs(v(xdut.csa_out) - v(in))*1e3
     echo "sink gate guess $guess V: csa_out $&offset_mv mV from in"
   end
 end
+if abs(v(xdut.csa_out) - v(in)) < 0.01
+  set start_needed = 0
+end
+.endc
+.include start.inc
+
+* run the hit
+* The transient's first point is its operating point.
+.control
+if $start_needed = 1 and $start_ok = 0
+  echo "pulse: no working operating point, no figure"
+  quit
+end
+tran 2n 6u
+let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
 print offset_mv
+if offset_mv > 10
+  echo "pulse: the transient started $&offset_mv mV off, no figure"
+  quit
+end
 
 * measure the pulse
 meas tran base avg v(out) from=1u to=1.99u
@@ -114,6 +139,13 @@ set peak_keep = $&peak_mv
 set csa_keep = $&csa_uv_per_e
 set share_keep = $&step_share
 set line_keep = $&dvdd_level
+let f_low = 1/(2*pi*delay_us*1e-6)
+set low_keep = $&f_low
+
+* Each noise analysis solves its own operating point, which at slow_cold can land
+* in the transient start's end point. An op before each one, and one after the
+* last, must each find csa_out within 10 mV of in, or no noise figure is printed.
+set noise_ok = 1
 
 * estimate the noise that the release samples
 * While clamped, stage 1 holds sh_in, and the charge on Cpz follows csa_out
@@ -123,26 +155,54 @@ set line_keep = $&dvdd_level
 * at the peak, and the shaper's differentiator removes it, so the sampled part
 * starts at 1/(2 pi delay). The noise of csa_out itself, unclamped, is printed
 * beside it.
-let f_low = 1/(2*pi*delay_us*1e-6)
-set low_keep = $&f_low
+op
+if abs(v(xdut.csa_out) - v(in)) > 0.01
+  set noise_ok = 0
+end
 noise v(xdut.csa_out) Ihit dec 20 $low_keep 1g 1
 let csa_noise_uv = onoise_total*1e6
 let release_csa_e = csa_noise_uv/$csa_keep*$share_keep
-print csa_noise_uv release_csa_e
+set csa_noise_keep = $&csa_noise_uv
+set release_csa_keep = $&release_csa_e
 alter vclamp dc = $line_keep
+op
+if abs(v(xdut.csa_out) - v(in)) > 0.01
+  set noise_ok = 0
+end
 noise v(xdut.csa_out, xdut.sh_in) Ihit dec 20 $low_keep 1g 1
 alter vclamp dc = 0
 let sampled_uv = onoise_total*1e6
 let release_e = sampled_uv/$csa_keep*$share_keep
-print sampled_uv release_e
+set sampled_keep = $&sampled_uv
 set release_keep = $&release_e
 
 * estimate the noise at out
+op
+if abs(v(xdut.csa_out) - v(in)) > 0.01
+  set noise_ok = 0
+end
 noise v(out) Ihit dec 20 10 1g 1
 let noise_e = onoise_total/($peak_keep*1e-3/2200)
 let enc_e = sqrt(noise_e^2 + $release_keep^2)
-print onoise_total noise_e enc_e
-echo "noise at out by device"
-print all
+set noise_plot = $curplot
+op
+if abs(v(xdut.csa_out) - v(in)) > 0.01
+  set noise_ok = 0
+end
+
+* report the noise only from working operating points
+if $noise_ok = 1
+  setplot $noise_plot
+  let csa_noise_uv = $csa_noise_keep
+  let release_csa_e = $release_csa_keep
+  let sampled_uv = $sampled_keep
+  let release_e = $release_keep
+  print csa_noise_uv release_csa_e sampled_uv release_e
+  print onoise_total noise_e enc_e
+  echo "noise at out by device"
+  print all
+else
+  echo "pulse: a noise analysis started from a broken operating point, no noise figure"
+end
 .endc
 .end

@@ -84,5 +84,14 @@ expect("fails", code != 0)
 code, _ = case("no device list", lambda t: t.replace("noise at out by device", "noise"))
 expect("fails", code != 0)
 
+# A bench that withheld its noise figures gets no share, and a withheld line beside a device list changes nothing
+withheld = "pulse: a noise analysis started from a broken operating point, no noise figure"
+code, figures = case("noise withheld", lambda t: t.replace("noise at out by device", withheld))
+expect("exit 0", code == 0)
+expect("no figures", not figures)
+code, figures = case("withheld line and device list", lambda t: t.replace("noise at out by device", withheld + "\nnoise at out by device"))
+expect("exit 0", code == 0)
+expect("bias 100 e-", near(figures, "noise_bias_e", 100))
+
 print(f"{failures} wrong")
 sys.exit(1 if failures else 0)
