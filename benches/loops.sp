@@ -70,9 +70,9 @@ Rhold hold_src hold 1k
 Vholdb holdb_src 0 dc {dvdd}
 Rholdb holdb_src hold_b 1k
 
-* threshold DAC, vref - 21.3 mV, 500 e- at the typical 43.0 uV/e- of the extracted core
+* threshold DAC, vref - 22.7 mV, 500 e- at the typical 45.4 uV/e- of the extracted core
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -21.3m
+Vthoff vth_dac vth_ref dc -22.7m
 Rth vth_dac vth 10k
 
 .option rshunt=5e11

@@ -26,9 +26,9 @@ Rservo servo_src ctl_servo_hold 1k
 Vrst rst_src 0 pwl(0 0 2u 0 2.002u {dvdd})
 Rrst rst_src ctl_rst_n 1k
 
-* threshold DAC, vref - 21.3 mV, 500 e- at the typical 43.0 uV/e- of the extracted core
+* threshold DAC, vref - 22.7 mV, 500 e- at the typical 45.4 uV/e- of the extracted core
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -21.3m
+Vthoff vth_dac vth_ref dc -22.7m
 Rth vth_dac vth 10k
 Cth vth 0 0.2p
 
