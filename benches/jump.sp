@@ -43,10 +43,10 @@ Vth vth_src 0 0.2
 Rth vth_src vth 10k
 Cload out 0 0.5p
 
-* start every loop near its solution, since the servo gain defeats gmin stepping;
-* 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
-* The control section tries two guesses for in and the sink gate, and then
-* the temperature sweep of start.inc, until the operating point is that of a working CSA.
+* start from a temperature sweep (start.inc), or else from guesses
+* 0.5 TOhm from each node to ground (about 1 pA) lets the solver's stepping finish.
+* Where the sweep fails, the control section tries two guesses for in and the sink
+* gate, with nodesets near the working state, since the servo gain defeats gmin stepping.
 .option rshunt=5e11
 .param guess_in=0.46 guess_sink=0.52
 .if (start_sweep == 0)
@@ -62,35 +62,78 @@ Cload out 0 0.5p
 + v(xdut.sink_g)={start3+start3_lo*1e-5} v(xdut.vrf)={start4+start4_lo*1e-5}
 .endif
 
-* find a working operating point
+* start from the sweep
+.control
+set start_nodes = ( in xdut.csa_out xdut.sink_g xdut.vrf )
+set start_needed = 1
+.endc
+.include start.inc
+
+* fall back to the guesses
 * A start is taken once csa_out sits within 100 mV of in. A broken start leaves it
 * 0.3 V or more away, and a servo offset leaves it far nearer.
 .control
-set start_nodes = ( in xdut.csa_out xdut.sink_g xdut.vrf )
 set guess_in = ( 0.46 0.46 )
 set guess_sink = ( 0.52 0.6 )
-set start_needed = 1
-foreach try 1 2
-  if $start_needed = 1
-    alterparam guess_in = $guess_in[$try]
-    alterparam guess_sink = $guess_sink[$try]
-    reset
-    op
-    if abs(v(xdut.csa_out) - v(in)) < 0.1
-      set start_needed = 0
-    else
-      echo "jump: guess $try left csa_out at $&v(xdut.csa_out) V against in at $&v(in) V"
+set guessed = 0
+if $start_ok = 0
+  alterparam start_sweep = 0
+  foreach try 1 2
+    if $guessed = 0
+      alterparam guess_in = $guess_in[$try]
+      alterparam guess_sink = $guess_sink[$try]
+      reset
+      op
+      if abs(v(xdut.csa_out) - v(in)) < 0.1
+        set guessed = 1
+      else
+        echo "jump: guess $try left csa_out at $&v(xdut.csa_out) V against in at $&v(in) V"
+      end
     end
   end
 end
 .endc
-.include start.inc
 
-* run the two flips
+* check the start on the first microsecond
+* A start is taken once csa_out sits within 3 mV of in before the first hit. A swept
+* start that misses is retried once with in held where the CSA put it.
 .control
 save v(xdut.csa_out) v(in)
 set started = 0
-if $start_needed = 0 or $start_ok = 1
+if $start_ok = 1 or $guessed = 1
+  tran 2n 1u
+  meas tran before1 avg v(xdut.csa_out) from=0.70u to=0.95u
+  meas tran in_before avg v(in) from=0.70u to=0.95u
+  let start_mv = (before1 - in_before)*1e3
+  if abs(start_mv) >= 3 and $start_ok = 1
+    echo "jump: the swept start left csa_out $&start_mv mV from in, retried with in at $&in_before V"
+    let start_hi = floor(in_before*1e5)/1e5
+    let start_lo = (in_before - start_hi)*1e5
+    alterparam start1 = $&start_hi
+    alterparam start1_lo = $&start_lo
+    let start_out = in_before + $start_gap_keep
+    let start_hi = floor(start_out*1e5)/1e5
+    let start_lo = (start_out - start_hi)*1e5
+    alterparam start2 = $&start_hi
+    alterparam start2_lo = $&start_lo
+    reset
+    tran 2n 1u
+    meas tran before1 avg v(xdut.csa_out) from=0.70u to=0.95u
+    meas tran in_before avg v(in) from=0.70u to=0.95u
+    let start_mv = (before1 - in_before)*1e3
+  end
+  print start_mv
+  if abs(start_mv) < 3
+    set started = 1
+  else
+    echo "jump: the start left csa_out $&start_mv mV from in before the first hit, no figure"
+  end
+else
+  echo "jump: no working operating point, no figure"
+end
+
+* run the two flips
+if $started = 1
   tran 2n 7.2u
 
   * preset sentinels so that a failed measurement cannot leave a stale value
@@ -100,25 +143,14 @@ if $start_needed = 0 or $start_ok = 1
   let after2 = -1e6
   let hit1 = 1e6
   let hit2 = 1e6
-  let in_before = -1e6
 
   * measure the baseline before each hit and after each flip
   meas tran before1 avg v(xdut.csa_out) from=0.70u to=0.95u
-  meas tran in_before avg v(in) from=0.70u to=0.95u
   meas tran after1 avg v(xdut.csa_out) from=3.0u to=3.5u
   meas tran before2 avg v(xdut.csa_out) from=4.2u to=4.45u
   meas tran after2 avg v(xdut.csa_out) from=6.5u to=7.0u
   meas tran hit1 min v(xdut.csa_out) from=1.5u to=2.2u
   meas tran hit2 min v(xdut.csa_out) from=5.0u to=5.7u
-  let start_mv = (before1 - in_before)*1e3
-  print start_mv
-  if abs(start_mv) < 3
-    set started = 1
-  else
-    echo "jump: the start left csa_out $&start_mv mV from in before the first hit, no figure"
-  end
-else
-  echo "jump: no working operating point, no figure"
 end
 
 * report both jumps and the worse magnitude

@@ -59,22 +59,25 @@ Cload out 0 0.5p
 
 * find a working operating point, retrying another sink gate guess
 * The servo has a second, latched solution (sink off, csa_out at the rail), and
-* slow_cold and slow_hot need guesses 0.15 V apart at the same supply. Where
-* both guesses fail, start.inc starts the transient from a temperature sweep.
+* slow_cold and slow_hot need guesses 0.15 V apart at the same supply. Each
+* guess is tried by a 2 ns transient, whose first point is the operating point
+* that the hit's transient starts from. Where every guess fails, start.inc
+* starts the transient from a temperature sweep.
 .control
 set start_nodes = ( in xdut.csa_out xdut.sink_g xdut.vrf )
 set start_needed = 1
-op
+tran 1n 2n
+let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
 foreach guess 0.46 0.60
-  if abs(v(xdut.csa_out) - v(in)) > 0.01
+  if offset_mv > 10
     alterparam vsink_guess = $guess
     reset
-    op
-    let offset_mv = abs(v(xdut.csa_out) - v(in))*1e3
+    tran 1n 2n
+    let offset_mv = abs(v(xdut.csa_out)[0] - v(in)[0])*1e3
     echo "sink gate guess $guess V: csa_out $&offset_mv mV from in"
   end
 end
-if abs(v(xdut.csa_out) - v(in)) < 0.01
+if offset_mv < 10
   set start_needed = 0
 end
 .endc
@@ -145,49 +148,55 @@ set low_keep = $&f_low
 * Each noise analysis solves its own operating point, which at slow_cold can land
 * in the transient start's end point. An op before each one, and one after the
 * last, must each find csa_out within 10 mV of in, or no noise figure is printed.
+* A start from the temperature sweep serves only the transient, so none runs then.
 set noise_ok = 1
+if $start_needed = 1
+  set noise_ok = 0
+end
+if $noise_ok = 1
 
-* estimate the noise that the release samples
-* While clamped, stage 1 holds sh_in, and the charge on Cpz follows csa_out
-* against sh_in as far as the clamped stage can track it. The release freezes
-* that charge, so the sampled noise is that of v(csa_out, sh_in) with the clamp
-* on. Noise slower than the delay from the release to the peak is still there
-* at the peak, and the shaper's differentiator removes it, so the sampled part
-* starts at 1/(2 pi delay). The noise of csa_out itself, unclamped, is printed
-* beside it.
-op
-if abs(v(xdut.csa_out) - v(in)) > 0.01
-  set noise_ok = 0
-end
-noise v(xdut.csa_out) Ihit dec 20 $low_keep 1g 1
-let csa_noise_uv = onoise_total*1e6
-let release_csa_e = csa_noise_uv/$csa_keep*$share_keep
-set csa_noise_keep = $&csa_noise_uv
-set release_csa_keep = $&release_csa_e
-alter vclamp dc = $line_keep
-op
-if abs(v(xdut.csa_out) - v(in)) > 0.01
-  set noise_ok = 0
-end
-noise v(xdut.csa_out, xdut.sh_in) Ihit dec 20 $low_keep 1g 1
-alter vclamp dc = 0
-let sampled_uv = onoise_total*1e6
-let release_e = sampled_uv/$csa_keep*$share_keep
-set sampled_keep = $&sampled_uv
-set release_keep = $&release_e
+  * estimate the noise that the release samples
+  * While clamped, stage 1 holds sh_in, and the charge on Cpz follows csa_out
+  * against sh_in as far as the clamped stage can track it. The release freezes
+  * that charge, so the sampled noise is that of v(csa_out, sh_in) with the clamp
+  * on. Noise slower than the delay from the release to the peak is still there
+  * at the peak, and the shaper's differentiator removes it, so the sampled part
+  * starts at 1/(2 pi delay). The noise of csa_out itself, unclamped, is printed
+  * beside it.
+  op
+  if abs(v(xdut.csa_out) - v(in)) > 0.01
+    set noise_ok = 0
+  end
+  noise v(xdut.csa_out) Ihit dec 20 $low_keep 1g 1
+  let csa_noise_uv = onoise_total*1e6
+  let release_csa_e = csa_noise_uv/$csa_keep*$share_keep
+  set csa_noise_keep = $&csa_noise_uv
+  set release_csa_keep = $&release_csa_e
+  alter vclamp dc = $line_keep
+  op
+  if abs(v(xdut.csa_out) - v(in)) > 0.01
+    set noise_ok = 0
+  end
+  noise v(xdut.csa_out, xdut.sh_in) Ihit dec 20 $low_keep 1g 1
+  alter vclamp dc = 0
+  let sampled_uv = onoise_total*1e6
+  let release_e = sampled_uv/$csa_keep*$share_keep
+  set sampled_keep = $&sampled_uv
+  set release_keep = $&release_e
 
-* estimate the noise at out
-op
-if abs(v(xdut.csa_out) - v(in)) > 0.01
-  set noise_ok = 0
-end
-noise v(out) Ihit dec 20 10 1g 1
-let noise_e = onoise_total/($peak_keep*1e-3/2200)
-let enc_e = sqrt(noise_e^2 + $release_keep^2)
-set noise_plot = $curplot
-op
-if abs(v(xdut.csa_out) - v(in)) > 0.01
-  set noise_ok = 0
+  * estimate the noise at out
+  op
+  if abs(v(xdut.csa_out) - v(in)) > 0.01
+    set noise_ok = 0
+  end
+  noise v(out) Ihit dec 20 10 1g 1
+  let noise_e = onoise_total/($peak_keep*1e-3/2200)
+  let enc_e = sqrt(noise_e^2 + $release_keep^2)
+  set noise_plot = $curplot
+  op
+  if abs(v(xdut.csa_out) - v(in)) > 0.01
+    set noise_ok = 0
+  end
 end
 
 * report the noise only from working operating points
@@ -202,7 +211,7 @@ if $noise_ok = 1
   echo "noise at out by device"
   print all
 else
-  echo "pulse: a noise analysis started from a broken operating point, no noise figure"
+  echo "pulse: no working operating point for the noise analyses, no noise figure"
 end
 .endc
 .end

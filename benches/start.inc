@@ -15,9 +15,11 @@
 *   .ic v(IN)={start1+start1_lo*1e-5} v(CSA_OUT)={start2+start2_lo*1e-5} ...
 * Each value travels as two parameters, since alterparam keeps six digits.
 * It reads start_ok: 1 once the sweep reached the corner's temperature with
-* csa_out within 10 mV of in. The sweep's tolerance leaves in a few tens of
-* microvolts off, which the CSA's gain turns into a few millivolts at csa_out, so
-* the bench still checks its own start.
+* csa_out within 10 mV of in, and start_gap_keep, csa_out less in at that point.
+* The sweep's tolerance can leave in some microvolts off. The released CSA then
+* moves in to its own level and shifts csa_out by about 47 times the error, so
+* the bench checks its start and may hold in at the level it found, with
+* csa_out start_gap_keep above it, and start again.
 
 .param start_sweep=0
 .param start1=0 start1_lo=0 start2=0 start2_lo=0 start3=0 start3_lo=0 start4=0 start4_lo=0
@@ -35,7 +37,11 @@ if $start_needed = 1
   let start_expected = start_top - $temp + 1
   set start_top = "$&start_top"
   set start_expected = "$&start_expected"
+  * A point that Newton misses stops the sweep after a 2 ns transient start
+  * instead of the default 10 us, so that a failed sweep costs seconds.
+  optran 1 1 1 1n 2n 0
   dc temp $start_top $temp -1
+  optran 1 1 1 100n 10u 0
   let start_last = length(v($start_nodes[1])) - 1
   let start_points = start_last + 1
   let start_gap_mv = abs(v($start_nodes[2])[start_last] - v($start_nodes[1])[start_last])*1e3
@@ -44,6 +50,8 @@ if $start_needed = 1
   * hand the last point to the .ic line
   if start_points = $start_expected and start_gap_mv < 10
     set start_ok = 1
+    let start_gap = v($start_nodes[2])[start_last] - v($start_nodes[1])[start_last]
+    set start_gap_keep = "$&start_gap"
     let start_value = v($start_nodes[1])[start_last]
     let start_hi = floor(start_value*1e5)/1e5
     let start_lo = (start_value - start_hi)*1e5
