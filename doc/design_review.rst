@@ -173,11 +173,16 @@ was revised. A second review of the revised plan added R25 to R29.
      - The pulse bench did not reach its operating point at slow_cold, and two slow_cold jump samples
        failed theirs.
      - hides a miss
-     - Nodesets on the bias block's nodes and on the servo, and a start retried from a short list of
-       guesses until ``csa_out`` sits near ``in``. Not fixed at slow_cold, where every guess lands in a
-       second state, and the chain bench still carries a nodeset on a node inside the drawn core
-       (both in ``signoff/pending``).
-     - pulse, jump and loops benches at every corner and sample.
+     - The second state at slow_cold is the end point of ngspice's transient start, not a DC state.
+       ``benches/start.inc`` sweeps the temperature from 70 °C to the corner's and starts the
+       transient there through ``.ic`` on ``in``, ``csa_out``, the sink gate and ``vrf``, all nets of
+       the channel core rather than of the drawn core. The jump bench takes it first, with one retry
+       that holds ``in`` where the CSA put it, and guesses after; the pulse bench takes it where its
+       guesses fail. Still open: the loops, hold and chain benches and the pulse bench's noise
+       analyses at slow_cold, two mismatch samples at slow_cold and two at fast_cold, and the chain
+       bench's nodeset on a node inside the drawn core (``signoff/pending``).
+     - jump bench at every corner with 20 samples, pulse bench at every corner, both with
+       ``signoff sim``; CI.
    * - R25
      - A MOS servo capacitor's gate current would move the held sink by tens of pA within 30 µs, and the
        hold limit counted no gate tunnelling.
