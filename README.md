@@ -63,7 +63,7 @@ pulse bench adds the noise that the clamp release samples.
 | in | analog in | strip electrode, collects holes |
 | out | analog out | shaper output after the base-line restorer, pulses go from `vref` towards vss, drives an external 0.5 pF peak detector |
 | vref | analog out | the baseline `vbl`, reference for the threshold DAC |
-| vth | analog in | discriminator threshold, `vref` − 21.3 mV, the same voltage at every corner: 496 e⁻ at the typical 42.97 µV/e⁻ (`signoff sim signoff/algflip.toml pulse --corner typ` at commit 2857857) |
+| vth | analog in | discriminator threshold, `vref` − 22.7 mV, the same voltage at every corner: 500 e⁻ at the typical 45.4 µV/e⁻ (see `threshold_pin` in `signoff/pending` for the runs that read 42.9) |
 | hit | digital out | one clock-long pulse for each counted hit |
 | clk | digital in | 40 MHz sequencer clock |
 | rst_n | digital in | asynchronous reset, active low; holds `csa_out` at `in`, presets the servo so that the sink starts at 2 nA, shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; after it the sequencer reports no hit for 2,000,000 clock cycles (50 ms) while the servo settles, with the beam off |
