@@ -21,35 +21,41 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 
 The CSA core is drawn (`layout/csa_core.py`), and every bench simulates its extraction, with the other
 blocks as schematics. There is no model yet. Each figure below comes from `signoff run
-signoff/algflip.toml` and `signoff run signoff/csa_core.toml` in the CI run at commit 3e4c4ec. Rows that are not met stand in `signoff/pending` with their reasons. At slow_cold every bench
-that solves the channel's operating point lands in a second state, with `csa_out` at the upper rail and
-Rf off, so no row has a figure there (`slow_cold_state` in the pending list).
+signoff/algflip.toml` in the CI run at commit aaa68be (25.5 minutes on 8 cores), which ended SIGNOFF FAIL
+on one row that was not yet listed, `preset_margin` at slow_cold; that row is now in `signoff/pending`.
+`signoff/csa_core.toml` did not run there, since the first configuration failed. Rows that are not
+met stand in `signoff/pending` with their reasons. At slow_cold the jump and pulse benches start from a
+temperature sweep (`benches/start.inc`); the loops, hold and chain benches and the noise analyses have
+no start there yet.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | count_typical, hits of 30 | 30 | 30 | | | | met |
 | count, hits of 30 | 30 | 30 | no figure | 30 | 30 | open |
 | power, mW | ≤ 1.7 | 0.818 | | | | met |
-| pileup, 20th peak against the first, % | ≤ 5 | 4.39 | no figure | 4.86 | 3.46 | open |
-| peaking, µs | 0.8 to 1.25 | 0.990 | no figure | 1.205 | 0.794 | open |
-| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 157.3 | no figure | 209.1 | 152.4 | open |
-| jump, mV | ≤ 2 | 0.97 | no figure | 0.79 | 1.17 | open |
-| jump_mismatch, worst of 20 samples, mV | ≤ 2 | 1.998 | no figure | 1.64 | 1.85 (18 of 20) | open |
+| pileup, 20th peak against the first, % | ≤ 5 | 4.44 | no figure | 4.74 | 3.69 | open |
+| peaking, µs | 0.8 to 1.25 | 0.998 | 1.213 | 1.220 | 0.802 | met |
+| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 178.0 | no figure | 210.9 | 140.4 | open |
+| jump, mV | ≤ 2 | 0.741 | 0.209 | 0.305 | 0.576 | met |
+| jump_mismatch, worst of 20 samples, mV | ≤ 2 | see below | 18 of 20 | see below | 18 of 20 | open |
 | pm_csa, deg | ≥ 60 | 108.4 | no figure | 99.2 | 111.7 | open |
-| pm_servo at 50 pA, deg | ≥ 45 | 67.3 | no figure | 58.7 | 72.7 | open |
-| pm_blr, deg | ≥ 45 | 89.8 | no figure | 87.6 | 93.4 | open |
-| pm_shaper, deg | ≥ 60 | not measured by a bench | | | | open |
+| pm_servo at 50 pA, deg | ≥ 45 | 67.3 | no figure | 58.9 | 72.7 | open |
+| pm_blr, deg | ≥ 45 | 89.9 | no figure | 87.9 | 93.5 | open |
+| pm_shaper, deg | ≥ 60 | 66.8 | no figure | 64.8 | 67.3 | open |
 | startup, µs | ≤ 20 | 5.75 | 8.16 | 6.83 | 4.70 | met |
-| core_jump (drawn core alone), mV | ≤ 2 | 0.97 | no figure | 0.30 | 0.49 | open |
+
+The jump bench's mismatch samples: every one of 20 starts and meets the row at typ (worst 1.676 mV)
+and slow_hot (1.167 mV) in `signoff sim signoff/algflip.toml jump` on the same bench; two at slow_cold
+and two at fast_cold have no start (design notes, "Operating point at slow_cold").
 
 The project adds rows of its own in `signoff/algflip.toml`:
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| hold_drift, drift of the held sink, pA/s | ≤ 5 | 10.8 | no figure | 2.2 | 58.9 | open |
-| preset_margin, out above vth after reset, mV | ≥ 0 | 24.0 | 21.7 | 22.6 | 22.7 | met |
-| pm_servo_range, servo margin over 0 to 1 nA, deg | ≥ 45 | 64.2 | no figure | 55.8 | 70.7 | open |
+| preset_margin, out above vth after reset, mV | ≥ 0 | 25.3 | −44.1 | 24.0 | 24.0 | open |
+| pm_servo_range, servo margin over 0 to 1 nA, deg | ≥ 45 | 64.3 | no figure | 55.6 | 70.7 | open |
 | recovery, out back within 1 mV from an empty coupling capacitor, µs | ≤ 5 | 20 | 20 | 20 | 20 | open |
+| hold_drift, drift of the held sink, pA/s | ≤ 5 | see `signoff/pending` | | | | open |
 
 The drawn core passes the kit's KLayout DRC and LVS against its schematic (18 devices and 15 ports) in
 `signoff/csa_core.toml`, on 4,150 µm². The design notes give its parasitics. ngspice has no periodic
