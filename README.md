@@ -21,10 +21,9 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 
 The CSA core is drawn (`layout/csa_core.py`), and every bench simulates its extraction, with the other
 blocks as schematics. There is no model yet. Each figure below comes from `signoff run
-signoff/algflip.toml` in the CI run at commit aaa68be (25.5 minutes on 8 cores), which ended SIGNOFF FAIL
-on one row that was not yet listed, `preset_margin` at slow_cold; that row is now in `signoff/pending`.
-`signoff/csa_core.toml` did not run there, since the first configuration failed. Rows that are not
-met stand in `signoff/pending` with their reasons. At slow_cold the jump and pulse benches start from a
+signoff/algflip.toml` in the CI run at commit 95a71d3 (21 minutes on 8 cores), which ended SIGNOFF OPEN:
+every row that is not met stands in `signoff/pending` with its reason. `signoff/csa_core.toml` ended
+SIGNOFF PASS in the same run. At slow_cold the jump and pulse benches start from a
 temperature sweep (`benches/start.inc`); the loops, hold and chain benches and the noise analyses have
 no start there yet.
 
@@ -37,16 +36,16 @@ no start there yet.
 | peaking, µs | 0.8 to 1.25 | 0.998 | 1.213 | 1.220 | 0.802 | met |
 | enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 178.0 | no figure | 210.9 | 140.4 | open |
 | jump, mV | ≤ 2 | 0.741 | 0.209 | 0.305 | 0.576 | met |
-| jump_mismatch, worst of 20 samples, mV | ≤ 2 | see below | 18 of 20 | see below | 18 of 20 | open |
+| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 18 | 20 | 18 | open |
 | pm_csa, deg | ≥ 60 | 108.4 | no figure | 99.2 | 111.7 | open |
 | pm_servo at 50 pA, deg | ≥ 45 | 67.3 | no figure | 58.9 | 72.7 | open |
 | pm_blr, deg | ≥ 45 | 89.9 | no figure | 87.9 | 93.5 | open |
 | pm_shaper, deg | ≥ 60 | 66.8 | no figure | 64.8 | 67.3 | open |
 | startup, µs | ≤ 20 | 5.75 | 8.16 | 6.83 | 4.70 | met |
 
-The jump bench's mismatch samples: every one of 20 starts and meets the row at typ (worst 1.676 mV)
-and slow_hot (1.167 mV) in `signoff sim signoff/algflip.toml jump` on the same bench; two at slow_cold
-and two at fast_cold have no start (design notes, "Operating point at slow_cold").
+The jump bench's mismatch samples, in the same run: 76 of the 80 start and meet the row, the worst at
+1.676 mV (typ); samples 12 and 15 at slow_cold and 6 and 7 at fast_cold have no start (design notes,
+"Operating point at slow_cold").
 
 The project adds rows of its own in `signoff/algflip.toml`:
 
