@@ -1,17 +1,16 @@
 * Base-line restorer
 
-.subckt blr shp_out out hold hold_b rst rst_b vbl ib_blr vdd vss
+.subckt blr shp_out out hold settle settle_b vbl ib_blr vdd vss
 
 * coupling capacitor, 5.5 pF, ten times the 0.5 pF load
 XCc shp_out out cap_cmim w=60.5u l=60.5u
 
-* reset switch across the coupling capacitor
-* Short the capacitor while rst is high, so that out starts at the rest level of shp_out. After
-* power-up the empty capacitor and the load leave out 50 to 86 mV low, where the 1.8 nA
-* transconductor needs hundreds of microseconds. A switch to vbl instead kicks vbl, to which the
-* whole shaper is referred.
-XMreset_n out rst   shp_out vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMreset_p out rst_b shp_out vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* output tie to vbl
+* Tie out to vbl while settle is high (reset and the settle phase), so that the coupling capacitor
+* takes the shaper's own rest offset in well under a microsecond, where the 1.8 nA transconductor
+* needs hundreds. Small, so that its release kicks vbl and out by well under 0.1 mV.
+XMtie_n out settle   vbl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMtie_p out settle_b vbl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bias reference
 XMdiode ib_blr ib_blr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
@@ -28,10 +27,21 @@ XMnano nano nano vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u p
 XMtail steer nano vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * steer the tail to the pair or to vdd
-XMenable_hold  series hold_b steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMenable_quiet tail   quiet  series vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMdump_hold    vdd    hold   steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMdump_busy    vdd    busy   steer  vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* The tail current always has a path, so no node of the transconductor floats in hold.
+XMenable steer enable   tail vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMdump   vdd   enable_b steer vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+* Keep 0.1 nA in the pair while the tail is steered away, so that tail and mirror keep their DC
+* level, which an operating point at ss and 0 C cannot find from off devices alone. Over a 2 us
+* pulse it moves out by under 0.05 mV.
+XMkeep tail nano vss vss sg13_lv_nmos w=0.15u l=21u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* enable unless held or busy
+XMenable_p1 enable_stack hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMenable_p2 enable busy enable_stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMenable_n1 enable hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMenable_n2 enable busy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMenable_bn enable_b enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMenable_bp enable_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * transconductor, out pulled towards vbl
 XMota_vbl mirror vbl tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -68,6 +78,4 @@ XMbusy_flag busy flag vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 XMbusy_late busy late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMbusy_pflag busy flag stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMbusy_plate stack late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMquiet_n quiet busy vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMquiet_p quiet busy vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 .ends blr

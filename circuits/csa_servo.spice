@@ -1,5 +1,5 @@
 * CSA baseline servo and references
-.subckt csa_servo in csa_out sink_g servo_hold servo_hold_b rst rst_b vbl vrf ib_servo vdd vss
+.subckt csa_servo in csa_out sink_g servo_hold servo_hold_b settle settle_b rst rst_b vbl vrf ib_servo vdd vss
 
 * bias from ib_servo, 0.5/4 fingers at 1.25 uA each
 XMN0 ib_servo ib_servo vss vss sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
