@@ -3,9 +3,9 @@ algflip chain: 30 hits through the whole channel
 .include ../circuits/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param qe=1.602176634e-19 tfirst=4u period=2u
+.param qe=1.602176634e-19 tfirst=66u period=2u
 .param ilarge={2200*qe/10n} ismall={1100*qe/10n}
-.param tclk={1/39.5meg}
+.param tclk={1/39.5meg} tslow=1u tswitch=64u trelease=1u
 
 * supplies through bond wires
 Vvdd vdd_board 0 {vdd}
@@ -24,16 +24,18 @@ xstrip in 0 strip
 Ilarge 0 in pulse(0 {ilarge} {tfirst} 1n 1n 9n {period} 20)
 Ismall 0 in pulse(0 {ismall} {tfirst+20*period} 1n 1n 9n {period} 10)
 
-* clock, 39.5 MHz so that the hits sweep every clock phase
-* Shape each edge as a driver's output does, 1 ns from 10 to 90% and without corners.
+* clock, 1 MHz through reset and the settle phase, then 39.5 MHz so that the hits sweep every clock phase
+* The sequencer's settle counts run on the slow clock, which costs a few time points a period, and
+* the clock changes while low, 4 us before the first hit, after the settle phase has ended.
+* Shape each edge as a driver's output does, 1 ns from 10 to 90% at 39.5 MHz and without corners.
 * A trapezoid's four corners a period cost the solver about 30 time points.
-Bclk clk_drive 0 v = {dvdd/2}*(1 + sin(pi/2*max(-1, min(1, 4.75*sin(2*pi/tclk*(time-7.5n))))))
-* Add a 1 uV sawtooth whose corners fall 50 ps after each crossing, so that the logic sees
+Bclk clk_drive 0 v = {dvdd/2}*(1 + sin(pi/2*max(-1, min(1, 4.75*sin(2*pi*((time - tswitch)/(time < tswitch ? tslow : tclk) - 0.25))))))
+* Add a 1 uV sawtooth whose corners fall 50 ps after each fast crossing, so that the logic sees
 * every edge at its own time and not at the next 5 ns step.
-Vmark clk_src clk_drive pwl(0 0 {tclk/2} 1u {tclk} 0) r=0 td=7.55n
+Vmark clk_src clk_drive pwl(0 0 {tclk/2} 1u {tclk} 0) r=0 td={tswitch + tclk/4 + 50p}
 Rclk clk_src clk 50
-* no reset: the sequencer starts idle
-Vrst rst_src 0 {dvdd}
+* reset pin low until trelease
+Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {dvdd})
 Rrst rst_src rst_n 1k
 
 * channel
@@ -49,29 +51,19 @@ Cth vth 0 0.2p
 Cload out 0 0.5p
 Chit hit 0 20f
 
-* start every loop near its solution, since the servo gain defeats gmin stepping;
-* 0.5 TOhm from each node to ground (about 1 pA) lets source stepping finish
-.option rshunt=5e11
-.nodeset v(in)={vdd-0.46} v(xdut.xcore.csa_out)={vdd-0.46} v(vref)={vdd-0.46} v(xdut.xcore.xservo.vrep)={vdd-0.46}
-+ v(xdut.xcore.vrf)={vdd-0.65} v(xdut.xcore.csa_n1)={vdd-0.2} v(xdut.xcore.xcsabias.vref1)={vdd-0.2} v(xdut.xcore.csa_vg2)={vdd-0.8}
-+ v(xdut.xcore.xcsabias.vcp)={vdd-0.75} v(xdut.xcore.xcsabias.s1)={vdd-0.55} v(xdut.xcore.xcsabias.na)={vdd-0.16} v(xdut.xcore.csa_vg3)=0.72
-+ v(xdut.xcore.csa_n3)=0.33 v(xdut.xcore.xcsabias.nx)=0.29 v(xdut.xcore.xcore.ns)=0.38 v(xdut.xcore.xservo.tail)={vdd-0.11}
-+ v(xdut.xcore.sink_g)=0.52 v(xdut.xcore.xservo.o)=0.52 v(xdut.xcore.xservo.m)=0.52
-+ v(xdut.xcore.xservo.xa)=0.42 v(xdut.xcore.xservo.oa)=0.24 v(xdut.xcore.xservo.ob)=0.24 v(xdut.xcore.xservo.dum)=0.45
-
 .control
 save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) i(vvdd) i(vdvdd)
-tran 5n 64u
+tran 5n 126u
 let thr = 0.5*v(dvdd)[0]
 
 * measure the baseline before the train
-meas tran base avg v(out) from=2u to=3.9u
-meas tran shp_base avg v(xdut.xcore.shp_out) from=2u to=3.9u
+meas tran base avg v(out) from=64u to=65.9u
+meas tran shp_base avg v(xdut.xcore.shp_out) from=64u to=65.9u
 
 * Take the net current into in from the slope of csa_out on the 50 fF, since the sink's own nodes are
 * renumbered in the extracted core.
-meas tran csa_early avg v(xdut.xcore.csa_out) from=2u to=2.1u
-meas tran csa_late avg v(xdut.xcore.csa_out) from=3.8u to=3.9u
+meas tran csa_early avg v(xdut.xcore.csa_out) from=64u to=64.1u
+meas tran csa_late avg v(xdut.xcore.csa_out) from=65.8u to=65.9u
 let net_before = -50e-15*(csa_late - csa_early)/1.8e-6*1e12
 echo "net current into in before the train $&net_before pA"
 
@@ -80,7 +72,7 @@ let k = 0
 let first = 0
 let last20 = 0
 while k < 30
-  let t0 = 4e-6 + k*2e-6
+  let t0 = 66e-6 + k*2e-6
   let t1 = t0 + 1.7e-6
   let tn = t0 + 2e-6
   meas tran pk_out min v(out) from=$&t0 to=$&t1
@@ -142,8 +134,8 @@ set hit_count = "$&count"
 setplot tran1
 
 * power over the train
-meas tran ivdd avg i(vvdd) from=4u to=64u
-meas tran idvdd avg i(vdvdd) from=4u to=64u
+meas tran ivdd avg i(vvdd) from=66u to=126u
+meas tran idvdd avg i(vdvdd) from=66u to=126u
 let power_mw = -(ivdd*v(vdd_board)[0] + idvdd*v(dvdd_board)[0])*1e3
 let peak_change_pct = abs(last20 - first)/first*100
 let hits = $hit_count

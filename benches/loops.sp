@@ -17,13 +17,13 @@ Itest 0 in dc 0 ac 0
 xbias vdd 0 ib_csa ib_servo ib_shaper ib_blr ib_disc bias
 xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_core vrf csa_vcs csa_vg2 csa_vg3 csa_n1 csa_n3 vdd 0 csa_core
 xcsabias csa_n1 csa_n3 csa_vg2 csa_vg3 csa_vcs ib_csa rst vdd 0 csa_bias
-xservo in csa_out sink_servo servo_hold servo_hold_b rst rst_b vref vrf ib_servo vdd 0 csa_servo
+xservo in csa_out sink_servo servo_hold servo_hold_b settle settle_b rst rst_b vref vrf ib_servo vdd 0 csa_servo
 xpzc csa_out sh_in vrf vdd 0 pzc
 * shaper as its network and two amplifiers, each output split for its probe
 xshaper sh_in shp_out clamp clamp_b vref ib_shaper stage1 amp1_out compensation1 summing vdd 0 shaper_network
 xamp1 sh_in vref amp1_out compensation1 ib_shaper vdd 0 shaper_amplifier
 xamp2 summing vref amp2_out compensation2 ib_shaper vdd 0 shaper_amplifier
-xblr shp_out out hold hold_b rst rst_b vref ib_blr vdd 0 blr
+xblr shp_out out hold settle settle_b vref ib_blr vdd 0 blr
 xdisc out vth disc_o ib_disc vdd 0 disc
 
 * top-level routing as in the channel core
@@ -51,80 +51,145 @@ Iprobe2 0 shp_out dc 0 ac 0
 Iout 0 out dc 0 ac 0
 Cload out 0 0.5p
 
-* idle control lines through 1 kOhm, phase p1 on
+* control lines through 1 kOhm with 2 ns edges
+* Reset until trelease, with both flip phases on and every hold, the clamp and settle high, then the
+* settle line for tfast, then idle with phase p1 on. Each source's dc value is its idle level, which
+* the operating points of the AC analyses take, and the control section steps the static ones.
+.param trelease=1u tfast=30u
+Vrst rst_src 0 dc 0 pwl(0 {dvdd} {trelease} {dvdd} {trelease+2n} 0)
+Rrst rst_src rst 1k
+Vrstb rstb_src 0 dc {dvdd} pwl(0 0 {trelease} 0 {trelease+2n} {dvdd})
+Rrstb rstb_src rst_b 1k
 Vhigh line_high 0 {dvdd}
 Rp1 line_high flip_p1 1k
 Rp1b 0 flip_p1_b 1k
-Rp2 0 flip_p2 1k
-Rp2b line_high flip_p2_b 1k
-Rsh 0 servo_hold 1k
-Rshb line_high servo_hold_b 1k
-Rrst 0 rst 1k
-Rrstb line_high rst_b 1k
-Vclamp clamp_src 0 dc 0
+Vp2 p2_src 0 dc 0 pwl(0 {dvdd} {trelease} {dvdd} {trelease+2n} 0)
+Rp2 p2_src flip_p2 1k
+Vp2b p2b_src 0 dc {dvdd} pwl(0 0 {trelease} 0 {trelease+2n} {dvdd})
+Rp2b p2b_src flip_p2_b 1k
+Vservo servo_src 0 dc 0 pwl(0 {dvdd} {trelease} {dvdd} {trelease+2n} 0)
+Rsh servo_src servo_hold 1k
+Vservob servob_src 0 dc {dvdd} pwl(0 0 {trelease} 0 {trelease+2n} {dvdd})
+Rshb servob_src servo_hold_b 1k
+Vsettle settle_src 0 dc 0 pwl(0 {dvdd} {trelease+tfast} {dvdd} {trelease+tfast+2n} 0)
+Rsettle settle_src settle 1k
+Vsettleb settleb_src 0 dc {dvdd} pwl(0 0 {trelease+tfast} 0 {trelease+tfast+2n} {dvdd})
+Rsettleb settleb_src settle_b 1k
+Vclamp clamp_src 0 dc 0 pwl(0 {dvdd} {trelease} {dvdd} {trelease+2n} 0)
 Rclamp clamp_src clamp 1k
-Vclampb clampb_src 0 dc {dvdd}
+Vclampb clampb_src 0 dc {dvdd} pwl(0 0 {trelease} 0 {trelease+2n} {dvdd})
 Rclampb clampb_src clamp_b 1k
-Vhold hold_src 0 dc 0
+Vhold hold_src 0 dc 0 pwl(0 {dvdd} {trelease} {dvdd} {trelease+2n} 0)
 Rhold hold_src hold 1k
-Vholdb holdb_src 0 dc {dvdd}
-Rholdb holdb_src hold_b 1k
 
 * threshold DAC, vref - 22.7 mV, 500 e- at the typical 45.4 uV/e- of the extracted core
 Evth vth_ref 0 vref 0 1
 Vthoff vth_dac vth_ref dc -22.7m
 Rth vth_dac vth 10k
 
-.option rshunt=5e11
-.param guess_in=0.46 guess_sink=0.52
-.nodeset v(xbias.pgate)={vdd-0.5} v(xbias.ngate)=0.31 v(xbias.nsource)=0.07 v(xbias.startup)=0.03
-+ v(in)={vdd-guess_in} v(csa_out)={vdd-guess_in} v(vref)={vdd-guess_in} v(xservo.vrep)={vdd-guess_in}
-+ v(sink_servo)={guess_sink} v(sink_core)={guess_sink} v(xservo.o)={guess_sink} v(xservo.m)={guess_sink}
+* counting-state holds for the AC analyses
+* Each inductor is open at every analysed frequency. Its series resistor stays near 1 TOhm, with the
+* source near the node, until the control section sets the source to the level that the transient
+* reached and the resistor to 1 Ohm. The hold on out gives the restorer's output a DC level also
+* while its transconductor is off.
+Vkeep_in keep_in_src 0 dc {vdd/2}
+Rkeep_in keep_in_src keep_in 1e12
+Lkeep_in keep_in in 1e15
+Vkeep_out keep_out_src 0 dc {vdd/2}
+Rkeep_out keep_out_src keep_out 1e12
+Lkeep_out keep_out csa_out 1e15
+Vkeep_servo keep_servo_src 0 dc {vdd/2}
+Rkeep_servo keep_servo_src keep_servo 1e12
+Lkeep_servo keep_servo xservo.m 1e15
+Vkeep_blr keep_blr_src 0 dc {vdd/2}
+Rkeep_blr keep_blr_src keep_blr 1e12
+Lkeep_blr keep_blr out 1e15
 
 .control
-* each loop from a working operating point
-* A start is taken once csa_out sits within 100 mV of in, and reset undoes every
-* alter. The servo, CSA, restorer and shaper loops are taken at 50 pA from one start,
-* then the servo loop again at 0 and 1 nA. Each start tries at most four guesses,
-* since a failed operating point costs the solver's whole fallback.
-set sink_guesses = ( 0.52 0.6 0.47 0.56 )
-set in_guesses = ( 0.46 0.46 0.49 0.42 )
+save v(in) v(csa_out) v(out) v(sink_core) v(line_high)
+
+* each leakage from its own start in reset
+* The servo, CSA, restorer and shaper loops are taken at 50 pA, then the servo loop
+* again at 0 and 1 nA, each in the counting mode and in the fast settle mode.
 set leakages = ( 0 -50p 950p )
-set cases = ( servo_50pa servo_0pa servo_1na )
+set cases = ( 50pa 0pa 1na )
 foreach case 1 2 3
-  set started = 0
-  foreach try 1 2 3 4
-    if $started = 0
-      alterparam guess_in = $in_guesses[$try]
-      alterparam guess_sink = $sink_guesses[$try]
-      reset
-      alter iextra dc = $leakages[$case]
-      op
-      if abs(v(csa_out) - v(in)) < 0.1
-        set started = 1
-        set line_level = "$&v(line_high)"
-      else
-        echo "loops: $cases[$case] start $try left csa_out at $&v(csa_out) V against in at $&v(in) V"
-      end
-    end
+  alter iextra dc = $leakages[$case]
+  alter rkeep_in = 1e12
+  alter rkeep_out = 1e12
+  alter rkeep_servo = 1e12
+  alter rkeep_blr = 1e12
+  alter vkeep_in dc = 0.6
+  alter vkeep_out dc = 0.6
+  alter vkeep_servo dc = 0.6
+  alter vkeep_blr dc = 0.6
+  tran 20n 61u 0 20n
+
+  * check that the channel is ready, and hold it where the transient left it
+  let gap = v(csa_out) - v(in)
+  meas tran gap_a avg gap from=55u to=57u
+  meas tran gap_b avg gap from=59u to=61u
+  meas tran out_a avg v(out) from=55u to=57u
+  meas tran out_b avg v(out) from=59u to=61u
+  let drift_mv = abs(gap_b - gap_a)*1e3
+  let out_drift_mv = abs(out_b - out_a)*1e3
+  set ready = 1
+  if drift_mv > 0.2 or out_drift_mv > 0.5
+    set ready = 0
+    echo "loops: $cases[$case] is not ready at 61 us (csa_out - in drifts $&drift_mv mV, out $&out_drift_mv mV), no figure"
+  end
+  set keep_in = "$&v(in)[length(v(in))-1]"
+  set keep_out = "$&v(csa_out)[length(v(csa_out))-1]"
+  set keep_servo = "$&v(sink_core)[length(v(sink_core))-1]"
+  set keep_blr = "$&v(out)[length(v(out))-1]"
+  set line_level = "$&v(line_high)[0]"
+  alter vkeep_in dc = $keep_in
+  alter vkeep_out dc = $keep_out
+  alter vkeep_servo dc = $keep_servo
+  alter vkeep_blr dc = $keep_blr
+  alter rkeep_in = 1
+  alter rkeep_out = 1
+  alter rkeep_servo = 1
+  alter rkeep_blr = 1
+  op
+  let hold_in_pa = i(lkeep_in)*1e12
+  let hold_out_ua = i(lkeep_out)*1e6
+  let hold_servo_pa = i(lkeep_servo)*1e12
+  let hold_blr_pa = i(lkeep_blr)*1e12
+  echo "loops: $cases[$case] holds carry $&hold_in_pa pA at in, $&hold_out_ua uA at csa_out, $&hold_servo_pa pA at the servo node, $&hold_blr_pa pA at out"
+  if abs(hold_in_pa) > 1 or abs(hold_out_ua) > 1
+    set ready = 0
+    echo "loops: $cases[$case] holds carry too much current, no figure"
   end
 
-  * servo loop, voltage then current injection, combined
-  if $started = 1
-    alter vprobe ac = 1
-    ac dec 20 1 10meg
-    set voltage_run = $curplot
-    alter vprobe ac = 0
-    alter iprobe ac = 1
-    ac dec 20 1 10meg
-    set current_run = $curplot
-    alter iprobe ac = 0
-    let tv = -{$voltage_run}.v(sink_servo)/{$voltage_run}.v(sink_core)
-    let ti = -{$current_run}.i(vprobe)/({$current_run}.i(vprobe) + 1)
-    let loop = (tv*ti - 1)/(tv + ti + 2)
-    wrdata loop_$cases[$case].data loop
-  else
-    echo "loops: $cases[$case] has no working operating point, no figure"
+  * servo loop in both modes, voltage then current injection, combined
+  foreach mode counting fast
+    if $ready = 1
+      if $mode = fast
+        alter vsettle dc = $line_level
+        alter vsettleb dc = 0
+        op
+      end
+      alter vprobe ac = 1
+      ac dec 20 1 10meg
+      set voltage_run = $curplot
+      alter vprobe ac = 0
+      alter iprobe ac = 1
+      ac dec 20 1 10meg
+      set current_run = $curplot
+      alter iprobe ac = 0
+      let tv = -{$voltage_run}.v(sink_servo)/{$voltage_run}.v(sink_core)
+      let ti = -{$current_run}.i(vprobe)/({$current_run}.i(vprobe) + 1)
+      let loop = (tv*ti - 1)/(tv + ti + 2)
+      if $mode = fast
+        wrdata loop_servo_fast_$cases[$case].data loop
+        alter vsettle dc = 0
+        alter vsettleb dc = $line_level
+        op
+      else
+        wrdata loop_servo_$cases[$case].data loop
+      end
+    end
   end
 
   * CSA loop from its closed-loop transimpedance
@@ -132,7 +197,7 @@ foreach case 1 2 3
   * open at signal frequencies, Rf and Cf are fitted at 1 kHz, where the loop gain
   * is near its DC value, and the transimpedance against theirs gives A = T/(1 + T).
   * The fit carries 1e-9 more so that A never reaches 1.
-  if $started = 1 and $case = 1
+  if $ready = 1 and $case = 1
     alter lbreak = 1e12
     alter cbreak = 1
     alter itest ac = 1
@@ -153,23 +218,22 @@ foreach case 1 2 3
   end
 
   * restorer loop from the impedance at out with and without its transconductor
-  if $started = 1 and $case = 1
+  if $ready = 1 and $case = 1
     alter iout ac = 1
     ac dec 20 1 10meg
     set closed_run = $curplot
     alter vhold dc = $line_level
-    alter vholdb dc = 0
+    op
     ac dec 20 1 10meg
     set open_run = $curplot
     alter iout ac = 0
     alter vhold dc = 0
-    alter vholdb dc = $line_level
     let loop = {$open_run}.v(out)/{$closed_run}.v(out) - 1
     wrdata loop_blr.data loop
   end
 
   * shaper loops, each amplifier free and clamped, voltage then current injection
-  if $started = 1 and $case = 1
+  if $ready = 1 and $case = 1
     set vprobes = ( vprobe1 vprobe2 )
     set iprobes = ( iprobe1 iprobe2 )
     set drivers = ( amp1_out amp2_out )
@@ -203,5 +267,6 @@ foreach case 1 2 3
     alter vclampb dc = $line_level
   end
 end
+rusage totaltime
 .endc
 .end

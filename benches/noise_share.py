@@ -6,7 +6,7 @@ import sys
 
 BLOCKS = ["bias", "csa_core", "csa_bias", "csa_servo", "pzc", "shaper", "blr", "disc", "strip"]
 MARKER = "noise at out by device"
-NO_NOISE = "pulse: no working operating point for the noise analyses, no noise figure"
+NO_NOISE = "pulse: a hold carried too much current, no noise figure"
 
 
 def fail(message):

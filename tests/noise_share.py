@@ -85,7 +85,7 @@ code, _ = case("no device list", lambda t: t.replace("noise at out by device", "
 expect("fails", code != 0)
 
 # A bench that withheld its noise figures gets no share, and a withheld line beside a device list changes nothing
-withheld = "pulse: no working operating point for the noise analyses, no noise figure"
+withheld = "pulse: a hold carried too much current, no noise figure"
 code, figures = case("noise withheld", lambda t: t.replace("noise at out by device", withheld))
 expect("exit 0", code == 0)
 expect("no figures", not figures)
