@@ -18,10 +18,19 @@ build/gds/csa_core.gds: layout/csa_core.py circuits/csa_core.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/csa_core.py $@
 
 # Run the main benches at typ
+# The table is written and printed whatever its rows say; make then exits
+# with the status of signoff sim (1 if it left no table).
 typ: build/sequencer.vvp build/gds/csa_core.gds
-	$(SIGNOFF) sim signoff/algflip.toml pulse chain --corner typ --out build/typ
-	cp build/typ/spec/table.md build/results_typ.md
-	cat build/results_typ.md
+	rm -f build/typ/spec/table.md build/results_typ.md
+	status=0; \
+	$(SIGNOFF) sim signoff/algflip.toml pulse chain --corner typ --out build/typ || status=$$?; \
+	if [ -f build/typ/spec/table.md ]; then \
+	  cp build/typ/spec/table.md build/results_typ.md && cat build/results_typ.md; \
+	else \
+	  echo "typ: signoff sim wrote no table (exit status $$status)"; \
+	  [ $$status -ne 0 ] || status=1; \
+	fi; \
+	exit $$status
 
 # Run the project's tests, then sign-off on every configuration
 test: tests signoff

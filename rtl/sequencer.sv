@@ -6,7 +6,8 @@ module sequencer #(
   parameter int FLIP_ON    = 33,
   parameter int RELEASE    = 43,
   parameter int SERVO_WAIT = 800,
-  parameter int SETTLE     = 2000000
+  parameter int FAST       = 1200,  // settle high, 30 us at 40 MHz
+  parameter int SETTLE     = 2400   // no hit reported, 60 us at 40 MHz
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -16,28 +17,48 @@ module sequencer #(
   output logic flip_p1,
   output logic flip_p2,
   output logic servo_hold,
-  output logic hit
+  output logic hit,
+  output logic settle
 );
+
+  // Check the settle counts
+  // One counter times both, so the fast modes must end before hits count.
+  if (FAST < 1 || SETTLE < FAST) begin : bad_settle
+    $error("sequencer: FAST must be at least 1 and at most SETTLE");
+  end
 
   localparam int COUNT_BITS  = $clog2(RELEASE + 1);
   localparam int WAIT_BITS   = $clog2(SERVO_WAIT + 1);
-  localparam int SETTLE_BITS = (SETTLE > 0) ? $clog2(SETTLE + 1) : 1;
+  localparam int SETTLE_BITS = $clog2(SETTLE + 1);
 
   typedef enum logic [1:0] {ARMED, BUSY, DISARMED} mode_type;
 
-  mode_type              mode;
-  logic                  disc_meta, disc_sync;
-  logic [COUNT_BITS-1:0] count, next_count;
-  logic [WAIT_BITS-1:0]  servo_count;
+  mode_type               mode;
+  logic                   rst_meta, rst_sync;
+  logic                   disc_meta, disc_sync;
+  logic [COUNT_BITS-1:0]  count, next_count;
+  logic [WAIT_BITS-1:0]   servo_count;
   logic [SETTLE_BITS-1:0] settle_count;
-  logic                  phase_p2;
-  logic                  hold_q, clamp_q, flip_p1_q, flip_p2_q, servo_hold_q;
-  logic                  detect, servo_expired, settling;
+  logic                   phase_p2;
+  logic                   hold_q, clamp_q, flip_p1_q, flip_p2_q, servo_hold_q, settle_q;
+  logic                   detect, servo_expired, settling;
+
+  // Synchronise the reset release
+  // Assertion is asynchronous; release reaches the flops on a clock edge, two
+  // edges after rst_n rises, so the flow's recovery and removal checks cover it.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      rst_meta <= 1'b0;
+      rst_sync <= 1'b0;
+    end else begin
+      rst_meta <= 1'b1;
+      rst_sync <= rst_meta;
+    end
 
   // Synchronise disc
   // Both stages reset high, so a disc already high at reset release is not a hit.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync) begin
       disc_meta <= 1'b1;
       disc_sync <= 1'b1;
     end else begin
@@ -52,18 +73,24 @@ module sequencer #(
   assign servo_expired = (servo_count == WAIT_BITS'(1)) && (mode != BUSY);
   assign settling      = (settle_count != '0);
 
-  // Count the servo's settling after reset
-  // The servo starts from its preset, so hits are sequenced as usual but not
-  // reported until it has settled.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
+  // Count the settling after reset
+  // Edge k after the synchronised release leaves SETTLE - k in the counter.
+  // settle falls on edge FAST; hits count from edge SETTLE + 1. Hits are
+  // sequenced as usual meanwhile, but not reported.
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync) begin
       settle_count <= SETTLE_BITS'(SETTLE);
-    else if (settling)
-      settle_count <= settle_count - 1'b1;
+      settle_q     <= 1'b1;
+    end else begin
+      if (settling)
+        settle_count <= settle_count - 1'b1;
+      if (settle_count <= SETTLE_BITS'(SETTLE - FAST + 1))
+        settle_q <= 1'b0;
+    end
 
   // Step the hit sequence
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_sync)
+    if (!rst_sync) begin
       mode         <= DISARMED;
       count        <= '0;
       servo_count  <= '0;
@@ -131,13 +158,14 @@ module sequencer #(
       endcase
     end
 
-  // Reset levels come straight from rst_n, so the lines leave reset in the
-  // idle state without waiting for a clock edge. rst_n needs no synchroniser,
-  // since only disc_meta can change in the first cycle after its release.
+  // Reset levels come straight from rst_n, so the lines take the reset state
+  // without a clock. Between the release of rst_n and the synchronised release
+  // the flops still hold their reset values: the idle lines with settle high.
   assign hold       = hold_q | !rst_n;
   assign clamp      = clamp_q | !rst_n;
   assign flip_p1    = flip_p1_q | !rst_n;
   assign flip_p2    = flip_p2_q | !rst_n;
   assign servo_hold = servo_hold_q | !rst_n;
+  assign settle     = settle_q | !rst_n;
 
 endmodule

@@ -2,6 +2,7 @@
 
 `timescale 1ns / 1ps
 
+// Output vector, in this order: [hold clamp flip_p1_b flip_p2 servo_hold hit settle]
 module sequencer_cosim (
   input  logic clk,
   input  logic rst_n,
@@ -11,35 +12,30 @@ module sequencer_cosim (
   output logic flip_p1_b,
   output logic flip_p2,
   output logic servo_hold,
-  output logic hit
+  output logic hit,
+  output logic settle
 );
 
-  logic power_on_n;
   logic flip_p1;
 
   // d_cosim holds every output at 0 through the operating point, so flip_p1
   // leaves inverted and all-zero reads as the idle channel with p1 on.
   assign flip_p1_b = !flip_p1;
 
-  // Reset the flops once at time zero. The pulse has no width, so with rst_n
-  // high the outputs never move from the idle levels of the operating point.
-  initial begin
-    power_on_n = 1'b1;
-    #0 power_on_n = 1'b0;
-    #0 power_on_n = 1'b1;
-  end
-
-  // Benches start from the settled idle channel, so no settling time is left.
-  sequencer #(.SETTLE(0)) core (
+  // Bench counts of the 1 MHz settle clock
+  // Benches start in reset and settle on a 1 MHz clock before the 39.5 MHz
+  // one: settle high for 30 us, no hit reported for 60 us.
+  sequencer #(.FAST(30), .SETTLE(60)) core (
     .clk,
-    .rst_n(rst_n & power_on_n),
+    .rst_n,
     .disc,
     .hold,
     .clamp,
     .flip_p1,
     .flip_p2,
     .servo_hold,
-    .hit
+    .hit,
+    .settle
   );
 
 endmodule

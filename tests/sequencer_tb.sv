@@ -11,19 +11,33 @@ module sequencer_tb;
   localparam int FLIP_ON    = 33;
   localparam int RELEASE    = 43;
   localparam int SERVO_WAIT = 800;
+  localparam int FAST       = 200;
   localparam int SETTLE     = 400;
+
+  // Defaults of the RTL
+  localparam int FAST_DEFAULT   = 1200;
+  localparam int SETTLE_DEFAULT = 2400;
+
+  // Reset release phases over one period
+  localparam int PHASES = 20;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic disc = 1'b0;
-  logic hold, clamp, flip_p1, flip_p2, servo_hold, hit;
+  logic hold, clamp, flip_p1, flip_p2, servo_hold, hit, settle;
+
+  // Second sequencer with the default counts
+  logic rst_n_d = 1'b1;
+  logic disc_d = 1'b0;
+  logic hold_d, clamp_d, flip_p1_d, flip_p2_d, servo_hold_d, hit_d, settle_d;
 
   int  passed, failed;
   int  cycle;
-  int  since_release;
+  int  since_rise, since_sync;
   int  suppressed, reported;
-  int  unknown_samples, overlaps;
+  int  unknown_samples, overlaps, settle_errors, early_hits;
   bit  watching;
+  bit  release_known = 1'b1;
   bit  phase_p2;
   int  detect_cycle;
   real clamp_on_time, flip_time, release_time;
@@ -37,26 +51,45 @@ module sequencer_tb;
 
   sequencer #(
     .CLAMP_ON(CLAMP_ON), .FLIP_OFF(FLIP_OFF), .FLIP_ON(FLIP_ON),
-    .RELEASE(RELEASE), .SERVO_WAIT(SERVO_WAIT), .SETTLE(SETTLE)
+    .RELEASE(RELEASE), .SERVO_WAIT(SERVO_WAIT), .FAST(FAST), .SETTLE(SETTLE)
   ) dut (.*);
+
+  sequencer dut_default (
+    .clk, .rst_n(rst_n_d), .disc(disc_d),
+    .hold(hold_d), .clamp(clamp_d), .flip_p1(flip_p1_d), .flip_p2(flip_p2_d),
+    .servo_hold(servo_hold_d), .hit(hit_d), .settle(settle_d)
+  );
 
   // Clock and cycle count
   always #(PERIOD / 2) clk = !clk;
   always @(posedge clk) cycle <= cycle + 1;
 
-  // Count edges since reset release
+  // Count edges since rst_n rose
+  // The synchronised release is the second edge; since_sync counts edges after it.
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) since_release <= 0;
-    else since_release <= since_release + 1;
+    if (!rst_n) since_rise <= 0;
+    else since_rise <= since_rise + 1;
+  assign since_sync = since_rise - 2;
 
   // Watch for unknown outputs
   always @(negedge clk)
-    if (watching && (^{hold, clamp, flip_p1, flip_p2, servo_hold, hit} === 1'bx))
+    if (watching && (^{hold, clamp, flip_p1, flip_p2, servo_hold, hit, settle,
+                       hold_d, clamp_d, flip_p1_d, flip_p2_d, servo_hold_d, hit_d, settle_d} === 1'bx))
       unknown_samples++;
 
+  // Watch settle and hit against the edge count
+  // settle is high in reset and for FAST edges after the synchronised release;
+  // hit stays low for SETTLE edges after it.
+  always @(negedge clk)
+    if (watching && release_known) begin
+      if (settle !== (rst_n === 1'b0 || since_sync < FAST)) settle_errors++;
+      if (hit === 1'b1 && (rst_n !== 1'b1 || since_sync <= SETTLE)) early_hits++;
+    end
+
   // Watch for phase overlap
-  always @(flip_p1 or flip_p2)
-    if (rst_n === 1'b1 && flip_p1 === 1'b1 && flip_p2 === 1'b1)
+  always @(flip_p1 or flip_p2 or flip_p1_d or flip_p2_d)
+    if ((rst_n === 1'b1 && flip_p1 === 1'b1 && flip_p2 === 1'b1) ||
+        (rst_n_d === 1'b1 && flip_p1_d === 1'b1 && flip_p2_d === 1'b1))
       overlaps++;
 
   task automatic check(input string name, input bit ok);
@@ -70,7 +103,7 @@ module sequencer_tb;
   endtask
 
   function automatic bit outputs_known();
-    return (^{hold, clamp, flip_p1, flip_p2, servo_hold, hit}) !== 1'bx;
+    return (^{hold, clamp, flip_p1, flip_p2, servo_hold, hit, settle}) !== 1'bx;
   endfunction
 
   function automatic bit idle_levels(input bit on_p2);
@@ -82,7 +115,7 @@ module sequencer_tb;
   endfunction
 
   function automatic bit reset_levels();
-    return {hold, clamp, flip_p1, flip_p2, servo_hold, hit} === 6'b111110;
+    return {hold, clamp, flip_p1, flip_p2, servo_hold, hit, settle} === 7'b1111101;
   endfunction
 
   // Wait for the negative edge after posedge number n
@@ -122,7 +155,7 @@ module sequencer_tb;
       @(negedge clk);
       if (k == 0) begin
         detect_cycle = cycle;
-        report = since_release > SETTLE;
+        report = since_sync > SETTLE;
       end
 
       // Compare with the expected levels
@@ -178,6 +211,101 @@ module sequencer_tb;
     check({label, ": servo_hold low at timeout"}, servo_hold === 1'b0);
   endtask
 
+  // Release reset at one phase of the clock, then time settle and the first hit
+  // The release comes offset after edge p0, so the synchronised release is edge
+  // p0 + 2 (p0 + 1 or p0 + 2 for a release on the edge itself). settle must fall
+  // FAST edges after it, and a detection SETTLE + late edges after it must give a
+  // hit only if late is 1. on_default picks the sequencer with the default counts.
+  task automatic release_phase(input string label, input bit on_default, input realtime offset,
+                               input bit late);
+    int    fast, settle_cycles, p0, fall, s_edge, target;
+    string outcome;
+    bit  in_reset, right_after, known, level_ok, sync_ok, fall_ok, detect_ok, hit_ok;
+
+    fast          = on_default ? FAST_DEFAULT : FAST;
+    settle_cycles = on_default ? SETTLE_DEFAULT : SETTLE;
+
+    // Assert reset, asynchronously
+    @(negedge clk);
+    #3;
+    if (on_default) rst_n_d = 1'b0;
+    else rst_n = 1'b0;
+    release_known = (offset > 0.0);
+    #1;
+    in_reset = on_default ? ({hold_d, clamp_d, flip_p1_d, flip_p2_d, servo_hold_d, hit_d, settle_d} === 7'b1111101)
+                          : reset_levels();
+    repeat (3) @(negedge clk);
+    if (on_default)
+      in_reset &= {hold_d, clamp_d, flip_p1_d, flip_p2_d, servo_hold_d, hit_d, settle_d} === 7'b1111101;
+    else
+      in_reset &= reset_levels();
+
+    // Release at the phase
+    p0 = cycle + 1;
+    @(posedge clk);
+    if (offset > 0.0) #(offset);
+    if (on_default) rst_n_d = 1'b1;
+    else rst_n = 1'b1;
+    #(PERIOD / 50);
+    right_after = on_default
+      ? {hold_d, clamp_d, flip_p1_d, flip_p2_d, servo_hold_d, hit_d, settle_d} === 7'b0010001
+      : {hold, clamp, flip_p1, flip_p2, servo_hold, hit, settle} === 7'b0010001;
+
+    // Find the edge on which settle falls
+    fall = -1;
+    known = 1'b1;
+    level_ok = 1'b1;
+    while (fall < 0 && cycle < p0 + fast + 10) begin
+      @(negedge clk);
+      if (on_default) begin
+        if (^{hold_d, clamp_d, flip_p1_d, flip_p2_d, servo_hold_d, hit_d, settle_d} === 1'bx) known = 1'b0;
+        if ({hold_d, clamp_d, flip_p1_d, flip_p2_d, servo_hold_d, hit_d} !== 6'b001000) level_ok = 1'b0;
+        if (settle_d === 1'b0) fall = cycle;
+      end else begin
+        if (!outputs_known()) known = 1'b0;
+        if (!idle_levels(1'b0)) level_ok = 1'b0;
+        if (settle === 1'b0) fall = cycle;
+      end
+    end
+    s_edge  = fall - fast;
+    sync_ok = (s_edge == p0 + 2) || (offset == 0.0 && s_edge == p0 + 1);
+    fall_ok = fall >= 0 && sync_ok;
+
+    // Detect SETTLE + late edges after the synchronised release
+    target = s_edge + settle_cycles + late;
+    wait_cycle(target - 2);
+    #(PERIOD / 10);
+    if (on_default) disc_d = 1'b1;
+    else disc = 1'b1;
+    @(negedge clk);
+    detect_ok = on_default ? hold_d === 1'b0 : hold === 1'b0;
+    hit_ok    = on_default ? hit_d === 1'b0 : hit === 1'b0;
+    @(negedge clk);
+    detect_ok &= on_default ? hold_d === 1'b1 : hold === 1'b1;
+    hit_ok    &= on_default ? hit_d === late : hit === late;
+    if (!on_default) begin
+      if (late) reported++;
+      else suppressed++;
+    end
+    @(negedge clk);
+    hit_ok &= on_default ? hit_d === 1'b0 : hit === 1'b0;
+    #(PERIOD / 10);
+    if (on_default) disc_d = 1'b0;
+    else disc = 1'b0;
+    repeat (RELEASE + 4) @(negedge clk);
+    known &= on_default ? (^{hold_d, clamp_d, flip_p1_d, flip_p2_d, servo_hold_d, hit_d, settle_d} !== 1'bx)
+                        : outputs_known();
+
+    if (!(in_reset && right_after && fall_ok && detect_ok && hit_ok && known && level_ok))
+      $display("%s: reset %0b, right after %0b, settle falls %0d edges after p0 (%0d), detection %0b, hit %0b, known %0b, idle %0b",
+               label, in_reset, right_after, fall - p0, fast + 2, detect_ok, hit_ok, known, level_ok);
+    outcome = late ? "first hit" : "no hit";
+    check($sformatf("%s: reset levels, settle for %0d edges after the synchronised release, %s on edge %0d",
+                    label, fast, outcome, settle_cycles + late),
+          in_reset && right_after && fall_ok && detect_ok && hit_ok && known && level_ok);
+    release_known = 1'b1;
+  endtask
+
   initial begin
     realtime hit_time, next_hit;
     int      flip_cycle;
@@ -186,8 +314,10 @@ module sequencer_tb;
 
     // Apply reset
     $display("Reset");
-    #5 rst_n = 1'b0;
-    #1 check("reset levels without a clock", reset_levels());
+    #5;
+    rst_n = 1'b0;
+    rst_n_d = 1'b0;
+    #1 check("reset levels without a clock, settle high", reset_levels());
     check("outputs known in reset", outputs_known());
     repeat (3) @(negedge clk);
     check("reset levels held over clock edges", reset_levels());
@@ -196,6 +326,7 @@ module sequencer_tb;
     // Release reset between edges
     #4.3 rst_n = 1'b1;
     #0.5 check("idle with p1 on right after release", idle_levels(1'b0));
+    check("settle high right after release", settle === 1'b1);
     check("outputs known after release", outputs_known());
     repeat (4) @(negedge clk);
     check("idle held over clock edges", idle_levels(1'b0));
@@ -204,7 +335,8 @@ module sequencer_tb;
     $display("Settling after reset");
     follow_hit("hit while settling", $realtime + 8.0, 12, -1, -1);
     expect_servo_fall("hit while settling", detect_cycle + FLIP_ON);
-    check("settling over by the servo timeout", since_release > SETTLE);
+    check("settling over by the servo timeout", since_sync > SETTLE);
+    check("settle low by the servo timeout", settle === 1'b0);
 
     // Sweep the disc edge over the clock period
     $display("Clock phase sweep");
@@ -295,7 +427,8 @@ module sequencer_tb;
     #3.1 rst_n = 1'b1;
     phase_p2 = 1'b0;
     #0.5 check("idle with p1 on after release", idle_levels(1'b0));
-    repeat (3) @(negedge clk);
+    // The synchroniser adds two edges before the sequencer can arm.
+    repeat (5) @(negedge clk);
     follow_hit("first hit after reset", $realtime + 14.0, 12, -1, -1);
 
     // Hold disc high across reset release
@@ -312,16 +445,43 @@ module sequencer_tb;
     repeat (4) @(negedge clk);
     follow_hit("first edge after disc fell", $realtime + 7.0, 10, -1, -1);
 
+    // Release reset at every phase of the clock
+    $display("Reset release phase sweep");
+    for (int i = 0; i < PHASES; i++)
+      for (int late = 0; late < 2; late++)
+        release_phase($sformatf("release %0.2f ns after an edge", i * PERIOD / PHASES),
+                      1'b0, i * PERIOD / PHASES, late[0]);
+
+    // The default counts
+    $display("Default counts");
+    for (int late = 0; late < 2; late++)
+      release_phase("default counts", 1'b1, 0.37 * PERIOD, late[0]);
+
     // Report
     watching = 1'b0;
     check($sformatf("hits sequenced but not reported while settling (%0d)", suppressed), suppressed > 0);
     check($sformatf("hits reported once settled (%0d)", reported), reported > 0);
     check($sformatf("no unknown output after reset (%0d samples)", unknown_samples), unknown_samples == 0);
-    check($sformatf("phases never overlap (%0d overlaps)", overlaps), overlaps == 0);
+    check($sformatf("settle high in reset and for FAST edges after (%0d mismatches)", settle_errors), settle_errors == 0);
+    check($sformatf("no hit for SETTLE edges after reset (%0d early hits)", early_hits), early_hits == 0);
+    check($sformatf("phases never overlap outside reset (%0d overlaps)", overlaps), overlaps == 0);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
       $fatal(1, "sequencer testbench failed");
     $finish;
   end
+
+endmodule
+
+// Sequencer with settle counts to elaborate
+// tests/sequencer.sh sets FAST and SETTLE and expects elaboration to fail when FAST > SETTLE.
+module sequencer_counts;
+
+  parameter int FAST   = 60;
+  parameter int SETTLE = 30;
+
+  logic clk, rst_n, disc, hold, clamp, flip_p1, flip_p2, servo_hold, hit, settle;
+
+  sequencer #(.FAST(FAST), .SETTLE(SETTLE)) dut (.*);
 
 endmodule
