@@ -14,13 +14,14 @@ XMPA vg3 vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * its gate charge follows n1 and multiplies the input capacitance.
 XRR vdd vref1 vss rppd w=0.5u l=130u
 XMNR vref1 vbn2 vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 12 uA followers and a 24 uA pair of long devices, since the booster's own
-* noise on n1 reaches M1's drain current
+* 15 uA followers on long sinks and a 22 uA pair of long devices, since the
+* booster's own noise on n1 reaches M1's drain current and csa_out. The tail
+* sits near triode, so its width sets the pair current.
 XMF1 vdd n1 s1 vss sg13_lv_nmos w=40u l=1u ng=8 as=6.88p ad=6.08p ps=51.88u pd=41.76u
 XMF2 vdd vref1f s2 vss sg13_lv_nmos w=40u l=1u ng=8 as=6.88p ad=6.08p ps=51.88u pd=41.76u
-XMNF1 s1 vbn2 vss vss sg13_lv_nmos w=12u l=2u ng=3 as=2.84p ad=1.84p ps=19.36u pd=9.52u
-XMNF2 s2 vbn2 vss vss sg13_lv_nmos w=12u l=2u ng=3 as=2.84p ad=1.84p ps=19.36u pd=9.52u
-XMPT na vcp vdd vdd sg13_lv_pmos w=7.2u l=2u ng=3 as=1.7p ad=1.1p ps=12.16u pd=5.84u
+XMNF1 s1 vbn2 vss vss sg13_lv_nmos w=15u l=4u ng=3 as=3.6p ad=2.3p ps=23.4u pd=11.5u
+XMNF2 s2 vbn2 vss vss sg13_lv_nmos w=15u l=4u ng=3 as=3.6p ad=2.3p ps=23.4u pd=11.5u
+XMPT na vcp vdd vdd sg13_lv_pmos w=12u l=2u ng=5 as=2.64p ad=1.82p ps=19.6u pd=9.1u
 XMXA nx s2 na vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.2p ad=12.16p ps=99.76u pd=83.52u
 XMXB vg2 s1 na vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.2p ad=12.16p ps=99.76u pd=83.52u
 XMLA nx nx vss vss sg13_lv_nmos w=12u l=4u ng=3 as=2.84p ad=1.84p ps=19.36u pd=9.52u

@@ -4,6 +4,11 @@
 * Cpz, 4.0 pF, bottom plate on the driven side
 XCPZ sh_in csa_out cap_cmim w=51.5u l=51.5u
 
+* CSA load, 8 pF
+* Slows the CSA to about 50 ns, so that the clamp release samples less of its
+* wideband noise. The flip still settles within the clamp.
+XCL csa_out vss cap_cmim w=72.8u l=72.8u
+
 * Rpz
 * 80 fingers of the Rf device on the same vrf, so Rpz*Cpz tracks Rf*Cf
 XMRPZ csa_out vrf sh_in vdd sg13_lv_pmos w=12u l=2u ng=80 as=2.325p ad=2.28p ps=43.3u pd=42.4u
