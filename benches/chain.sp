@@ -53,7 +53,7 @@ Chit hit 0 20f
 
 .control
 save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) i(vvdd) i(vdvdd)
-tran 5n 126u
+tran 10n 126u
 let thr = 0.5*v(dvdd)[0]
 
 * measure the baseline before the train
@@ -117,19 +117,13 @@ while k < 30
 end
 
 * count the hit pulses
-* Count on the 5 ns grid of the analysis: the loop reads every point, and the raw waveform has hundreds of
-* thousands of them.
+* Count rising edges on the 5 ns grid of the analysis, with vector operations, since the raw
+* waveform has hundreds of thousands of points.
 linearize v(hit)
 let above = v(hit) gt tran1.thr
-let count = 0
-let k = 1
 let n = length(above)
-while k < n
-  if above[k] > above[k-1]
-    let count = count + 1
-  end
-  let k = k + 1
-end
+let rising = above[1,n-1] gt above[0,n-2]
+let count = mean(rising)*length(rising)
 set hit_count = "$&count"
 setplot tran1
 

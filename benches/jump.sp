@@ -50,7 +50,7 @@ Cload out 0 0.5p
 
 .control
 save v(xdut.csa_out) v(in)
-tran 5n 67.2u 0 10n
+tran 5n 67.2u 0 50n
 
 * preset sentinels so that a failed measurement cannot leave a stale value
 let before1 = 1e6

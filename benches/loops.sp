@@ -106,13 +106,13 @@ Rkeep_blr keep_blr_src keep_blr 1e12
 Lkeep_blr keep_blr out 1e15
 
 .control
-save v(in) v(csa_out) v(out) v(sink_core) v(line_high)
 
 * each leakage from its own start in reset
 * The servo, CSA, restorer and shaper loops are taken at 50 pA, then the servo loop
 * again at 0 and 1 nA, each in the counting mode and in the fast settle mode.
 set leakages = ( 0 -50p 950p )
-set cases = ( 50pa 0pa 1na )
+set cases = ( servo_50pa servo_0pa servo_1na )
+set fast_cases = ( servo_fast_50pa servo_fast_0pa servo_fast_1na )
 foreach case 1 2 3
   alter iextra dc = $leakages[$case]
   alter rkeep_in = 1e12
@@ -138,11 +138,16 @@ foreach case 1 2 3
     set ready = 0
     echo "loops: $cases[$case] is not ready at 61 us (csa_out - in drifts $&drift_mv mV, out $&out_drift_mv mV), no figure"
   end
-  set keep_in = "$&v(in)[length(v(in))-1]"
-  set keep_out = "$&v(csa_out)[length(v(csa_out))-1]"
-  set keep_servo = "$&v(sink_core)[length(v(sink_core))-1]"
-  set keep_blr = "$&v(out)[length(v(out))-1]"
-  set line_level = "$&v(line_high)[0]"
+  meas tran keep_in_v find v(in) at=60.9u
+  meas tran keep_out_v find v(csa_out) at=60.9u
+  meas tran keep_servo_v find v(sink_core) at=60.9u
+  meas tran keep_blr_v find v(out) at=60.9u
+  meas tran line_v find v(line_high) at=60.9u
+  set keep_in = $&keep_in_v
+  set keep_out = $&keep_out_v
+  set keep_servo = $&keep_servo_v
+  set keep_blr = $&keep_blr_v
+  set line_level = $&line_v
   alter vkeep_in dc = $keep_in
   alter vkeep_out dc = $keep_out
   alter vkeep_servo dc = $keep_servo
@@ -182,12 +187,12 @@ foreach case 1 2 3
       let ti = -{$current_run}.i(vprobe)/({$current_run}.i(vprobe) + 1)
       let loop = (tv*ti - 1)/(tv + ti + 2)
       if $mode = fast
-        wrdata loop_servo_fast_$cases[$case].data loop
+        wrdata loop_$fast_cases[$case].data loop
         alter vsettle dc = 0
         alter vsettleb dc = $line_level
         op
       else
-        wrdata loop_servo_$cases[$case].data loop
+        wrdata loop_$cases[$case].data loop
       end
     end
   end

@@ -54,7 +54,7 @@ Rkeep_servo keep_servo_src keep_servo 1e12
 Lkeep_servo keep_servo xdut.xservo.m 1e15
 
 .control
-save v(in) v(out) v(disc) v(xdut.csa_out) v(xdut.sh_in) v(xdut.sink_g) i(vvdd) i(vdvdd) v(vdd) v(dvdd)
+save v(in) v(out) v(disc) v(xdut.csa_out) v(xdut.sh_in) v(xdut.sink_g) i(vvdd) i(vdvdd) v(vdd) v(dvdd) i(lkeep_in) i(lkeep_out) i(lkeep_servo)
 
 * run from reset to the hit and past its peak
 tran 10n 66u 0 10n
@@ -173,12 +173,12 @@ if $noise_ok = 1
     set noise_ok = 0
   end
   noise v(xdut.csa_out, xdut.sh_in) Ihit dec 20 $low_keep 1g 1
+  set release_plot = $curplot
   alter vclamp dc = 0
   let sampled_uv = onoise_total*1e6
   let release_e = sampled_uv/$csa_keep*$share_keep
   set sampled_keep = $&sampled_uv
   set release_keep = $&release_e
-  set sampled_plot = $curplot
 
   * estimate the noise at out
   noise v(out) Ihit dec 20 10 1g 1
@@ -195,6 +195,12 @@ if $noise_ok = 1
   let release_e = $release_keep
   print csa_noise_uv release_csa_e sampled_uv release_e
   print onoise_total noise_e enc_e
+
+  * print the release sample by device ahead of the list that noise_share.py reads
+  echo "sampled noise at the release by device"
+  setplot $release_plot
+  print all
+  setplot $noise_plot
   echo "noise at out by device"
   print all
 else

@@ -16,7 +16,7 @@ xrst rst rst_n dvdd 0 sg13g2_inv_1
 xrstb rst_b rst dvdd 0 sg13g2_inv_1
 
 * control lines as the sequencer sets them during and after reset
-* Both flip phases are on and the servo is held while rst_n is low.
+* Both flip phases are on, the servo is held and settle is high while rst_n is low.
 Vp1 p1_src 0 0
 Rp1 p1_src ctl_p1_b 1k
 Vp2 p2_src 0 pwl(0 0 0.2u 0 {0.2u + tramp} {dvdd} {trelease} {dvdd} {trelease + 2n} 0)
@@ -30,9 +30,12 @@ xflip2b flip_p2_b ctl_p2 dvdd 0 sg13g2_inv_2
 xclamp clamp 0 dvdd 0 sg13g2_buf_2
 xclampb clamp_b 0 dvdd 0 sg13g2_inv_2
 xhold hold 0 dvdd 0 sg13g2_buf_1
-xholdb hold_b 0 dvdd 0 sg13g2_inv_1
 xservohold servo_hold ctl_servo_hold dvdd 0 sg13g2_buf_1
 xservoholdb servo_hold_b ctl_servo_hold dvdd 0 sg13g2_inv_1
+Vsettle settle_src 0 pwl(0 0 0.2u 0 {0.2u + tramp} {dvdd} {trelease + 30u} {dvdd} {trelease + 30u + 2n} 0)
+Rsettle settle_src ctl_settle 1k
+xsettle settle ctl_settle dvdd 0 sg13g2_buf_1
+xsettleb settle_b ctl_settle dvdd 0 sg13g2_inv_1
 
 * bias with a meter on every output
 xbias vdd 0 m_csa m_servo m_shaper m_blr m_disc bias
@@ -46,14 +49,14 @@ Vm_disc m_disc ib_disc 0
 xstrip in 0 strip
 xcore in csa_out flip_p1 flip_p1_b flip_p2 flip_p2_b sink_g vrf vcs vg2 vg3 n1 n3 vdd_core 0 csa_core
 xcsabias n1 n3 vg2 vg3 vcs ib_csa rst vdd_boost 0 csa_bias
-xservo in csa_out sink_g servo_hold servo_hold_b rst rst_b vref vrf ib_servo vdd 0 csa_servo
+xservo in csa_out sink_g servo_hold servo_hold_b settle settle_b rst rst_b vref vrf ib_servo vdd 0 csa_servo
 Vm_core vdd vdd_core 0
 Vm_boost vdd vdd_boost 0
 
 * the other blocks as the bias loads
 xpzc csa_out sh_in vrf vdd 0 pzc
 xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd 0 shaper
-xblr shp_out out hold hold_b rst rst_b vref ib_blr vdd 0 blr
+xblr shp_out out hold settle settle_b vref ib_blr vdd 0 blr
 xdisc out vth disc_o ib_disc vdd 0 disc
 Rth vref vth 10k
 Cth vth 0 0.2p
@@ -71,8 +74,6 @@ XMDL3 dead_shaper dead_shaper 0 0 sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p 
 XMDL4 dead_blr dead_blr 0 0 sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 XMDL5 dead_disc dead_disc 0 0 sg13_lv_nmos w=2u l=4u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 .ic v(xdead.pgate)={vdd} v(xdead.ngate)=0
-
-.option rshunt=5e11
 
 .control
 save v(vdd) i(Vm_csa) i(Vm_servo) i(Vm_shaper) i(Vm_blr) i(Vm_disc) i(Vm_core) i(Vm_boost) i(Vm_dead) v(dead_csa) v(xcsabias.bypass) v(rst)
