@@ -99,9 +99,9 @@ XMDUM nd nd vss vss sg13_lv_nmos w=2u l=30u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 
 * off level of the held node's switches
 * An off switch gate at vss puts the whole node voltage across its drain overlap, whose
-* tunnelling then leaks 4 to 23 fA. This level sits about 0.2 V under the held node, still
+* tunnelling then leaks 4 to 23 fA. This level sits 0.13 to 0.27 V under the held node, still
 * far enough to keep the channel off.
-XMLF vdd dum lvl vss sg13_lv_nmos w=1.5u l=5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMLF vdd dum lvl vss sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMLS lvl nr vss vss sg13_lv_nmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 XCL lvl vss cap_cmim w=11.5u l=11.5u
 
