@@ -73,9 +73,11 @@ XKAD ka settle_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * fast mirrors, five output legs, 1 um2 diodes for poles above 1 MHz at 12 nA
 XMAF af af vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMAL al af vss vss sg13_lv_nmos w=2.5u l=2u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
-* The legs leak 0.5 nA at zero gate drive, which offset the counting mode by 1.5 mV, so a
-* series switch stacks them off o while counting. A PMOS there had no drive at the o level.
+* The legs leak 0.5 nA at zero gate drive, which offset the counting mode by 1.5 mV. A series
+* switch cuts them off o while counting, with its far side held at dum so that it sees a
+* reverse gate drive. A PMOS there had no drive at the o level.
 XALN o settle al vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XALD al settle dum vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMBF bf bf vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBL pf bf vss vss sg13_lv_nmos w=2.5u l=2u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
 XMPF pf pf vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
