@@ -89,8 +89,8 @@ XFPU pf settle vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 
 * output steering
 * The output current goes to a dummy diode stack while held, so the tail never switches.
-* Only NMOS switches touch the held node. A PMOS there leaks 20 to 120 fA from its drain
-* junction into the well, several times a whole NMOS.
+* Only NMOS switches touch the held node. An off PMOS there leaked 20 to 160 fA over the
+* corners, against 1 to 6 fA for a minimum NMOS idling near the node.
 XTRN o gx sink_g vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XTHN o servo_hold dum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XTHP o servo_hold_b dum vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -122,6 +122,7 @@ XRZ4 z3 m vss rhigh w=0.5u l=254u
 * 10 pF cmim, since a MOS capacitor's gate current at this node
 * would need the servo output to hold a steady I*Rz that steps at every hold
 XCS m vss cap_cmim w=81.6u l=81.6u
+* No capacitor at sink_g. Its 0.25 pF pole left the fast mode 10 deg short at 1 nA.
 
 * preset replica
 * Ten sink units at 20 nA give the gate voltage of the sink at 2 nA, four times the largest
