@@ -54,9 +54,10 @@ XMCB cb xa ob vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68
 XCX xa vss cap_cmim w=25.5u l=25.5u
 
 * counting and fast mode steering
-* While settle is high each side's current goes to a small fast mirror with five output legs,
-* so the output current scales by five while the pair and its tail stay put. Ten legs left
-* 13 to 24 deg at 1 nA, where the crossover reaches the fast mirrors' poles.
+* While settle is high each side's current goes to a small fast mirror, so the output current
+* scales while the pair and its tail stay put. Four legs drive o, and five more drive m through
+* the preset switch, which moves the zero up and cuts the settling tail from RzCs to a third.
+* Ten legs at o alone left 13 to 24 deg at 1 nA, where the crossover reaches the mirrors' poles.
 * The slow load mirror then runs from a 12 nA keep-alive, so it is at its level when settle falls.
 * Every switch that is off while counting has its gate at least 0.2 V beyond its source, since
 * a minimum device at zero gate drive leaks a nanoampere and offset the counting mode by 2 mV.
@@ -70,9 +71,9 @@ XMKA ka vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XKAP ka settle_b xa vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XKAD ka settle_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* fast mirrors, five output legs, 1 um2 diodes for poles above 1 MHz at 12 nA
+* fast mirrors, 1 um2 diodes for poles near 1 MHz at 12 nA
 XMAF af af vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMAL al af vss vss sg13_lv_nmos w=2.5u l=2u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
+XMAL al af vss vss sg13_lv_nmos w=2u l=2u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 * The legs leak 0.5 nA at zero gate drive, which offset the counting mode by 1.5 mV. A series
 * switch cuts them off o while counting, with its far side held at dum so that it sees a
 * reverse gate drive. A PMOS there had no drive at the o level.
@@ -81,7 +82,7 @@ XALD al settle dum vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XMBF bf bf vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBL pf bf vss vss sg13_lv_nmos w=2.5u l=2u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
 XMPF pf pf vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPO o pf vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPO o pf vdd vdd sg13_lv_pmos w=1.6u l=4u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 * fast mirrors parked at the rails while counting
 XFAD af settle_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XFBD bf settle_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -135,21 +136,34 @@ XMRS vpre vpre npre vss sg13_lv_nmos w=1.5u l=5u ng=10 as=0.33p ad=0.285p ps=6.2
 XMRD vss vss npre vdd sg13_lv_pmos w=5u l=10u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u
 
 * preset buffer, a follower of the replica with 15 uA of slew
-* It stays on, so every node keeps its level out of reset.
+* It stays on, so every node keeps its level. Its output switch is open from the end of reset
+* until the delayed settle falls, so that the fast legs then drive pb and m.
 XMQT bt ib_servo vss vss sg13_lv_nmos w=6u l=4u ng=12 as=1.29p ad=1.14p ps=12.16u pd=10.56u
 XMQA bd vpre bt vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMQB pb pb bt vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMQB bo bo bt vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMQC bd bd vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XMQD pb bd vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMQD bo bd vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XCB pb vss cap_cmim w=18u l=18u
+XQON bo boe pb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQOP bo boe_b pb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* boe = rst or not delayed settle
+XBEPA bep rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBEPB boe_b dl1 bep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBENA boe_b rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBENB boe_b dl1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XBEIP boe boe_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBEIN boe boe_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* integral legs into pb, and through the preset switch into m, while settling
+XMAI pb af vss vss sg13_lv_nmos w=2.5u l=2u ng=5 as=0.55p ad=0.55p ps=5.2u pd=5.2u
+XMPI pb pf vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * preset switch
-* A minimum NMOS whose gate is lifted by about vdd above the buffer output while it is on,
-* so it has overdrive at every preset level, and which idles at lvl like the steering switch.
+* A minimum NMOS whose gate is lifted by about vdd above pb while settle is high, so it has
+* overdrive at every preset level, and which idles at lvl like the steering switch.
 XPSN m sw pb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * gate bootstrap
-* Each reset first charges the 100 fF to vdd for about 0.3 us, then stacks it on pb.
+* Each rise of settle first charges the 100 fF to vdd for about 0.3 us, then stacks it on pb.
 * The well of each PMOS on the boosted node is that node, so no junction opens.
 XCBT top bottom cap_cmim w=8.2u l=8.2u
 XBCH top sw vdd top sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -166,23 +180,23 @@ XBCF swc fall vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XBCD swc dl1 lvl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * boost timing
-* on = rst and rst delayed by about 0.3 us, also when rst is high from power-up
-XRDL rst rdl vss rhigh w=0.5u l=254u
+* on = settle and settle delayed by about 0.3 us, also when settle is high from power-up
+XRDL settle rdl vss rhigh w=0.5u l=254u
 XCDL rdl vss cap_cmim w=18u l=18u
 XDI1P dl1 rdl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDI1N dl1 rdl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDI2P dl dl1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDI2N dl dl1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XONPA on_b rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XONPA on_b settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XONPB on_b dl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XONNA on_b rst nand vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XONNA on_b settle nand vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XONNB nand dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XONIP on on_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XONIN on on_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* fall = rst low while its delayed copy is still high
-XFLPA flp rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* fall = settle low while its delayed copy is still high
+XFLPA flp settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XFLPB fall dl1 flp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XFLNA fall rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XFLNA fall settle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XFLNB fall dl1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * estimated wire loads
