@@ -4,7 +4,7 @@ algflip preset: the shaper after a power-up reset, from the servo's preset
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * shortest power-up reset, from the supplies' start
-* The preset comes within 2 mV of its level 2.9 to 4.9 us after the supplies start.
+* The preset comes within 2 mV of its level 2.9 to 5.5 us after the supplies start.
 .param reset_time=6u
 .csparam reset_end={reset_time}
 
