@@ -23,7 +23,7 @@ xpzc csa_out sh_in vrf vdd 0 pzc
 xshaper sh_in shp_out clamp clamp_b vref ib_shaper stage1 amp1_out compensation1 summing vdd 0 shaper_network
 xamp1 sh_in vref amp1_out compensation1 ib_shaper vdd 0 shaper_amplifier
 xamp2 summing vref amp2_out compensation2 ib_shaper vdd 0 shaper_amplifier
-xblr shp_out out hold settle settle_b vref ib_blr vdd 0 blr
+xblr shp_out out hold settle settle_b rst rst_b vref ib_blr vdd 0 blr
 xdisc out vth disc_o ib_disc vdd 0 disc
 
 * top-level routing as in the channel core

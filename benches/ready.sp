@@ -37,7 +37,7 @@ Cload out 0 0.5p
 .control
 save v(in) v(xdut.csa_out) v(out) v(disc)
 set leakages = ( -50p 0 950p )
-set names = ( none 50_pA 1_nA )
+set names = ( zero fifty_picoamperes one_nanoampere )
 let ready_us = 0
 let settled_all = 1
 foreach k 1 2 3

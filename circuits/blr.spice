@@ -1,16 +1,25 @@
 * Base-line restorer
 
-.subckt blr shp_out out hold settle settle_b vbl ib_blr vdd vss
+.subckt blr shp_out out hold settle settle_b rst rst_b vbl ib_blr vdd vss
 
 * coupling capacitor, 5.5 pF, ten times the 0.5 pF load
 XCc shp_out out cap_cmim w=60.5u l=60.5u
 
+* reset switch across the coupling capacitor
+* Short the capacitor while rst is high, so that out starts at the rest level of shp_out also
+* after power-up, when the empty capacitor and the load leave out 50 to 86 mV low.
+XMreset_n out rst   shp_out vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset_p out rst_b shp_out vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * output tie to vbl
-* Tie out to vbl while settle is high (reset and the settle phase), so that the coupling capacitor
-* takes the shaper's own rest offset in well under a microsecond, where the 1.8 nA transconductor
-* needs hundreds. Small, so that its release kicks vbl and out by well under 0.1 mV.
-XMtie_n out settle   vbl vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMtie_p out settle_b vbl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Tie out to vbl while settle is high, so that after reset the coupling capacitor takes the
+* shaper's own rest offset in a few microseconds, where the 1.8 nA transconductor needs hundreds.
+* The shaper is referred to vbl and drives out through the 5.5 pF, so a plain switch closed a
+* loop through vbl that oscillated near 2 MHz. 1 MOhm keeps that loop's gain below 0.1, and
+* out settles with a 6 us time constant.
+XRtie out tie vss rhigh w=0.5u l=370u
+XMtie_n tie settle   vbl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMtie_p tie settle_b vbl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias reference
 XMdiode ib_blr ib_blr vss vss sg13_lv_nmos w=4u l=2u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
