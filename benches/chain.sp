@@ -3,9 +3,9 @@ algflip chain: 30 hits through the whole channel
 .include ../circuits/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param qe=1.602176634e-19 tfirst=66u period=2u
+.param qe=1.602176634e-19 tfirst=306u period=2u
 .param ilarge={2200*qe/10n} ismall={1100*qe/10n}
-.param tclk={1/39.5meg} tslow=1u tswitch=64u trelease=1u
+.param tclk={1/39.5meg} tslow=1u tswitch=304u trelease=1u
 
 * supplies through bond wires
 Vvdd vdd_board 0 {vdd}
@@ -53,17 +53,17 @@ Chit hit 0 20f
 
 .control
 save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore.shp_out) v(xdut.xcore.csa_out) v(xdut.disc) v(xdut.xcore.clamp) i(vvdd) i(vdvdd)
-tran 10n 126u
+tran 10n 366u 0 50n
 let thr = 0.5*v(dvdd)[0]
 
 * measure the baseline before the train
-meas tran base avg v(out) from=64u to=65.9u
-meas tran shp_base avg v(xdut.xcore.shp_out) from=64u to=65.9u
+meas tran base avg v(out) from=304u to=305.9u
+meas tran shp_base avg v(xdut.xcore.shp_out) from=304u to=305.9u
 
 * Take the net current into in from the slope of csa_out on the 50 fF, since the sink's own nodes are
 * renumbered in the extracted core.
-meas tran csa_early avg v(xdut.xcore.csa_out) from=64u to=64.1u
-meas tran csa_late avg v(xdut.xcore.csa_out) from=65.8u to=65.9u
+meas tran csa_early avg v(xdut.xcore.csa_out) from=304u to=304.1u
+meas tran csa_late avg v(xdut.xcore.csa_out) from=305.8u to=305.9u
 let net_before = -50e-15*(csa_late - csa_early)/1.8e-6*1e12
 echo "net current into in before the train $&net_before pA"
 
@@ -72,7 +72,7 @@ let k = 0
 let first = 0
 let last20 = 0
 while k < 30
-  let t0 = 66e-6 + k*2e-6
+  let t0 = 306e-6 + k*2e-6
   let t1 = t0 + 1.7e-6
   let tn = t0 + 2e-6
   meas tran pk_out min v(out) from=$&t0 to=$&t1
@@ -128,8 +128,8 @@ set hit_count = "$&count"
 setplot tran1
 
 * power over the train
-meas tran ivdd avg i(vvdd) from=66u to=126u
-meas tran idvdd avg i(vdvdd) from=66u to=126u
+meas tran ivdd avg i(vvdd) from=306u to=366u
+meas tran idvdd avg i(vdvdd) from=306u to=366u
 let power_mw = -(ivdd*v(vdd_board)[0] + idvdd*v(dvdd_board)[0])*1e3
 let peak_change_pct = abs(last20 - first)/first*100
 let hits = $hit_count

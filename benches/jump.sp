@@ -5,7 +5,7 @@ algflip jump: CSA baseline after a flip, both directions
 
 .param qe=1.602176634e-19
 .param ihit={2200*qe/10n}
-.param trelease=1u tfast=30u t0=60u
+.param trelease=1u tfast=30u t0=300u
 
 * supplies
 Vvdd vdd 0 {vdd}
@@ -50,7 +50,7 @@ Cload out 0 0.5p
 
 .control
 save v(xdut.csa_out) v(in)
-tran 5n 67.2u 0 50n
+tran 5n 307.2u 0 200n
 
 * preset sentinels so that a failed measurement cannot leave a stale value
 let before1 = 1e6
@@ -62,19 +62,19 @@ let hit2 = 1e6
 
 * check that the channel is ready before the first hit
 let gap = v(xdut.csa_out) - v(in)
-meas tran gap_a avg gap from=55u to=57u
-meas tran gap_b avg gap from=58.5u to=60.5u
+meas tran gap_a avg gap from=295u to=297u
+meas tran gap_b avg gap from=298.5u to=300.5u
 let start_drift_mv = (gap_b - gap_a)*1e3
 let start_mv = gap_b*1e3
 print start_mv start_drift_mv
 
 * measure the baseline before each hit and after each flip
-meas tran before1 avg v(xdut.csa_out) from=60.70u to=60.95u
-meas tran after1 avg v(xdut.csa_out) from=63.0u to=63.5u
-meas tran before2 avg v(xdut.csa_out) from=64.2u to=64.45u
-meas tran after2 avg v(xdut.csa_out) from=66.5u to=67.0u
-meas tran hit1 min v(xdut.csa_out) from=61.5u to=62.2u
-meas tran hit2 min v(xdut.csa_out) from=65.0u to=65.7u
+meas tran before1 avg v(xdut.csa_out) from=300.7u to=300.95u
+meas tran after1 avg v(xdut.csa_out) from=303u to=303.5u
+meas tran before2 avg v(xdut.csa_out) from=304.2u to=304.45u
+meas tran after2 avg v(xdut.csa_out) from=306.5u to=307u
+meas tran hit1 min v(xdut.csa_out) from=301.5u to=302.2u
+meas tran hit2 min v(xdut.csa_out) from=305u to=305.7u
 
 * report both jumps and the worse magnitude
 * A hit that does not move csa_out by about Q/Cf, or a channel still settling, gives no figure.

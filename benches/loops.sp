@@ -123,14 +123,14 @@ foreach case 1 2 3
   alter vkeep_out dc = 0.6
   alter vkeep_servo dc = 0.6
   alter vkeep_blr dc = 0.6
-  tran 20n 61u 0 20n
+  tran 20n 301u 0 200n
 
   * check that the channel is ready, and hold it where the transient left it
   let gap = v(csa_out) - v(in)
-  meas tran gap_a avg gap from=55u to=57u
-  meas tran gap_b avg gap from=59u to=61u
-  meas tran out_a avg v(out) from=55u to=57u
-  meas tran out_b avg v(out) from=59u to=61u
+  meas tran gap_a avg gap from=295u to=297u
+  meas tran gap_b avg gap from=299u to=301u
+  meas tran out_a avg v(out) from=295u to=297u
+  meas tran out_b avg v(out) from=299u to=301u
   let drift_mv = abs(gap_b - gap_a)*1e3
   let out_drift_mv = abs(out_b - out_a)*1e3
   set ready = 1
@@ -138,11 +138,11 @@ foreach case 1 2 3
     set ready = 0
     echo "loops: $cases[$case] is not ready at 61 us (csa_out - in drifts $&drift_mv mV, out $&out_drift_mv mV), no figure"
   end
-  meas tran keep_in_v find v(in) at=60.9u
-  meas tran keep_out_v find v(csa_out) at=60.9u
-  meas tran keep_servo_v find v(sink_core) at=60.9u
-  meas tran keep_blr_v find v(out) at=60.9u
-  meas tran line_v find v(line_high) at=60.9u
+  meas tran keep_in_v find v(in) at=300.9u
+  meas tran keep_out_v find v(csa_out) at=300.9u
+  meas tran keep_servo_v find v(sink_core) at=300.9u
+  meas tran keep_blr_v find v(out) at=300.9u
+  meas tran line_v find v(line_high) at=300.9u
   set keep_in = $&keep_in_v
   set keep_out = $&keep_out_v
   set keep_servo = $&keep_servo_v

@@ -4,7 +4,7 @@ algflip pulse: one hit and noise
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param qe=1.602176634e-19 electrons=2200
-.param trelease=1u tfast=30u thit=61u
+.param trelease=1u tfast=30u thit=301u
 .param ihit={electrons*qe/10n}
 
 * supplies
@@ -39,6 +39,11 @@ Cth vth 0 0.2p
 * peak detector load
 Cload out 0 0.5p
 
+* time points every 5 ns from the hit on, for the peak and its time
+* The sawtooth's corners are breakpoints; it loads nothing but its own resistor.
+Vgrid grid 0 pwl(0 0 2.5n 1m 5n 0) r=0 td={thit}
+Rgrid grid 0 1k
+
 * counting-state holds for the noise analyses
 * Each inductor is open at every analysed frequency. Its series resistor stays near 1 TOhm, with the
 * source near the node, until the control section sets the source to the level that the transient
@@ -57,15 +62,15 @@ Lkeep_servo keep_servo xdut.xservo.m 1e15
 save v(in) v(out) v(disc) v(xdut.csa_out) v(xdut.sh_in) v(xdut.sink_g) i(vvdd) i(vdvdd) v(vdd) v(dvdd) i(lkeep_in) i(lkeep_out) i(lkeep_servo)
 
 * run from reset to the hit and past its peak
-tran 10n 66u 0 10n
-let t0 = 61e-6
+tran 10n 306u 0 200n
+let t0 = 301e-6
 
 * check that the channel is ready before the hit
 let gap = v(xdut.csa_out) - v(in)
-meas tran gap_a avg gap from=55u to=57u
-meas tran gap_b avg gap from=58u to=60u
-meas tran out_a avg v(out) from=55u to=57u
-meas tran out_b avg v(out) from=58u to=60u
+meas tran gap_a avg gap from=295u to=297u
+meas tran gap_b avg gap from=298u to=300u
+meas tran out_a avg v(out) from=295u to=297u
+meas tran out_b avg v(out) from=298u to=300u
 let gap_drift_mv = abs(gap_b - gap_a)*1e3
 let out_drift_mv = abs(out_b - out_a)*1e3
 let gap_mv = gap_b*1e3
@@ -78,32 +83,32 @@ if gap_drift_mv > 0.2 or out_drift_mv > 0.5 or abs(gap_mv) > 10
 end
 
 * measure the pulse
-meas tran base avg v(out) from=60u to=60.99u
-meas tran low min v(out) from=61u to=64u
-meas tran tlow min_at v(out) from=61u to=64u
+meas tran base avg v(out) from=300u to=300.99u
+meas tran low min v(out) from=301u to=304u
+meas tran tlow min_at v(out) from=301u to=304u
 let peak_mv = (base - low)*1e3
 let peaking_us = (tlow - t0)*1e6
 let gain_uv_per_e = peak_mv*1e3/2200
 print peak_mv peaking_us gain_uv_per_e
 
 * measure the idle supply power
-meas tran vdd_current avg i(Vvdd) from=60u to=60.99u
-meas tran dvdd_current avg i(Vdvdd) from=60u to=60.99u
-meas tran vdd_level avg v(vdd) from=60u to=60.99u
-meas tran dvdd_level avg v(dvdd) from=60u to=60.99u
+meas tran vdd_current avg i(Vvdd) from=300u to=300.99u
+meas tran dvdd_current avg i(Vdvdd) from=300u to=300.99u
+meas tran vdd_level avg v(vdd) from=300u to=300.99u
+meas tran dvdd_level avg v(dvdd) from=300u to=300.99u
 let idle_power_mw = -(vdd_current*vdd_level + dvdd_current*dvdd_level)*1e3
 print idle_power_mw
 
 * find the clamp release of this hit and the next hit's peak
 * The release comes 43 clock counts after the synchronised disc edge, which
 * lags the edge by 1 to 2 cycles of 25 ns. The next hit comes 2 us later.
-meas tran tdisc when v(disc)={dvdd/2} rise=1 from=61u
+meas tran tdisc when v(disc)={dvdd/2} rise=1 from=301u
 let release_us = (tdisc - t0)*1e6 + (43 + 1.5)*0.025
 let delay_us = peaking_us + 2 - release_us
 
 * read the step response from csa_out to out at that delay
-meas tran csa_base avg v(xdut.csa_out) from=60u to=60.99u
-meas tran csa_step avg v(xdut.csa_out) from=61.2u to=61.4u
+meas tran csa_base avg v(xdut.csa_out) from=300u to=300.99u
+meas tran csa_step avg v(xdut.csa_out) from=301.2u to=301.4u
 let t_late = t0 + delay_us*1e-6
 meas tran out_late find v(out) at=$&t_late
 let step_share = (base - out_late)/(base - low)
@@ -112,16 +117,16 @@ print release_us delay_us csa_uv_per_e step_share
 
 * measure the CSA's lag, its half step against the middle of the hit
 let csa_half = (csa_base + csa_step)/2
-meas tran tcsa when v(xdut.csa_out)=$&csa_half fall=1 from=61u
+meas tran tcsa when v(xdut.csa_out)=$&csa_half fall=1 from=301u
 let csa_lag_ns = (tcsa - t0 - 5e-9)*1e9
 print csa_lag_ns
 
 * hold the counting state where the transient left it before the hit
 * The servo is held, as at 500 kcps, and its node is held at the level that the sink gate
 * reached, since the integrator still carries a little current at the end of the settle.
-meas tran keep_in_v find v(in) at=60.9u
-meas tran keep_out_v find v(xdut.csa_out) at=60.9u
-meas tran keep_servo_v find v(xdut.sink_g) at=60.9u
+meas tran keep_in_v find v(in) at=300.9u
+meas tran keep_out_v find v(xdut.csa_out) at=300.9u
+meas tran keep_servo_v find v(xdut.sink_g) at=300.9u
 set peak_keep = $&peak_mv
 set csa_keep = $&csa_uv_per_e
 set share_keep = $&step_share

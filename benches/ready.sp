@@ -3,7 +3,7 @@ algflip ready: time from the release of reset until the channel can count
 .include ../circuits/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param trelease=1u tfast=30u tstop=200u
+.param trelease=1u tfast=30u tstop=400u
 
 * supplies
 Vvdd vdd 0 {vdd}
@@ -42,14 +42,14 @@ let ready_us = 0
 let settled_all = 1
 foreach k 1 2 3
   alter iextra dc = $leakages[$k]
-  tran 20n 200u
+  tran 20n 400u 0 200n
 
   * settled levels over the last 20 us, and their drift there
   let gap = v(xdut.csa_out) - v(in)
-  meas tran gap_end avg gap from=180u to=200u
-  meas tran gap_mid avg gap from=160u to=180u
-  meas tran out_end avg v(out) from=180u to=200u
-  meas tran out_mid avg v(out) from=160u to=180u
+  meas tran gap_end avg gap from=380u to=400u
+  meas tran gap_mid avg gap from=360u to=380u
+  meas tran out_end avg v(out) from=380u to=400u
+  meas tran out_mid avg v(out) from=360u to=380u
   let gap_drift_mv = abs(gap_end - gap_mid)*1e3
   let out_drift_mv = abs(out_end - out_mid)*1e3
 
@@ -64,7 +64,7 @@ foreach k 1 2 3
   let out_us = (t_out - 1u)*1e6
   let gap_mv = gap_end*1e3
   let disc_max = 0
-  meas tran disc_max max v(disc) from=1u to=200u
+  meas tran disc_max max v(disc) from=1u to=400u
   echo "ready $names[$k]: csa_out - in settles to $&gap_mv mV at $&gap_us us, out to $&out_end V at $&out_us us, drifts $&gap_drift_mv and $&out_drift_mv mV over the last 20 us"
   if gap_drift_mv > 0.05 or out_drift_mv > 0.1
     let settled_all = 0
@@ -82,7 +82,7 @@ end
 if settled_all = 1
   print ready_us
 else
-  echo "ready: the channel had not settled by 200 us, no figure"
+  echo "ready: the channel had not settled by 400 us, no figure"
 end
 .endc
 .end

@@ -5,7 +5,7 @@ import random
 
 SEED = 20261222
 HITS = 24
-FIRST_US = 66.0
+FIRST_US = 306.0
 QE = 1.602176634e-19
 
 # Draw the hit times and charges
@@ -33,7 +33,7 @@ deck = f"""algflip train: {HITS} hits at random times and charges through the wh
 .include ../circuits/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param tclk={{1/39.5meg}} tslow=1u tswitch=64u trelease=1u
+.param tclk={{1/39.5meg}} tslow=1u tswitch=304u trelease=1u
 
 * supplies through bond wires
 Vvdd vdd_board 0 {{vdd}}
@@ -76,11 +76,11 @@ Chit hit 0 20f
 
 .control
 save v(dvdd) v(out) v(hit) v(xdut.disc)
-tran 5n {stop_us}u
+tran 10n {stop_us}u 0 50n
 let thr = 0.5*v(dvdd)[0]
 
 * measure the baseline before the train
-meas tran base avg v(out) from=64u to=65.9u
+meas tran base avg v(out) from=304u to=305.9u
 
 * measure each hit's gain, peak over charge
 compose times values {" ".join(f"{t}e-6" for t in times)}
