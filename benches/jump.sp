@@ -43,6 +43,11 @@ Rhold hold_src ctl_hold 1k
 Vservo servo_src 0 pwl(0 0 {t0+1.4u} 0 {t0+1.402u} {dvdd})
 Rservo servo_src ctl_servo_hold 1k
 
+* time points at least every 10 ns from t0 on, for the baseline windows
+* The sawtooth's corners are breakpoints; it loads nothing but its own resistor.
+Vgrid grid 0 pwl(0 0 5n 1m 10n 0) r=0 td={t0}
+Rgrid grid 0 1k
+
 * threshold below every pulse, so disc stays low, and the peak detector load
 Vth vth_src 0 0.2
 Rth vth_src vth 10k

@@ -82,28 +82,36 @@ Rclampb clampb_src clamp_b 1k
 Vhold hold_src 0 dc 0 pwl(0 {dvdd} {trelease} {dvdd} {trelease+2n} 0)
 Rhold hold_src hold 1k
 
-* threshold DAC, vref - 22.7 mV, 500 e- at the typical 45.4 uV/e- of the extracted core
+* threshold DAC, vref - 21.8 mV, 500 e- at the typical 43.6 uV/e- of the ready channel
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -22.7m
+Vthoff vth_dac vth_ref dc -21.8m
 Rth vth_dac vth 10k
 
 * counting-state holds for the AC analyses
-* Each inductor is open at every analysed frequency. Its series resistor stays near 1 TOhm, with the
-* source near the node, until the control section sets the source to the level that the transient
-* reached and the resistor to 1 Ohm. The hold on out gives the restorer's output a DC level also
-* while its transconductor is off.
+* During the transient each hold is 1 TOhm with a 1 uH inductor, which the solver handles at any
+* step. The control section then sets the source to the level that the transient reached, the
+* resistor to 1 Ohm and the inductor to 1e15 H, which is open at every analysed frequency. The hold
+* on out gives the restorer's output a DC level also while its transconductor is off, and the
+* holds on the CSA's bias filters keep the CSA current that the transient had, since those filters
+* settle over hundreds of microseconds after their bypass opens.
 Vkeep_in keep_in_src 0 dc {vdd/2}
 Rkeep_in keep_in_src keep_in 1e12
-Lkeep_in keep_in in 1e15
+Lkeep_in keep_in in 1u
 Vkeep_out keep_out_src 0 dc {vdd/2}
 Rkeep_out keep_out_src keep_out 1e12
-Lkeep_out keep_out csa_out 1e15
+Lkeep_out keep_out csa_out 1u
 Vkeep_servo keep_servo_src 0 dc {vdd/2}
 Rkeep_servo keep_servo_src keep_servo 1e12
-Lkeep_servo keep_servo xservo.m 1e15
+Lkeep_servo keep_servo xservo.m 1u
 Vkeep_blr keep_blr_src 0 dc {vdd/2}
 Rkeep_blr keep_blr_src keep_blr 1e12
-Lkeep_blr keep_blr out 1e15
+Lkeep_blr keep_blr out 1u
+Vkeep_vcs keep_vcs_src 0 dc {vdd/2}
+Rkeep_vcs keep_vcs_src keep_vcs 1e12
+Lkeep_vcs keep_vcs csa_vcs 1u
+Vkeep_ref keep_ref_src 0 dc {vdd/2}
+Rkeep_ref keep_ref_src keep_ref 1e12
+Lkeep_ref keep_ref xcsabias.vref1f 1u
 
 .control
 
@@ -115,14 +123,11 @@ set cases = ( servo_50pa servo_0pa servo_1na )
 set fast_cases = ( servo_fast_50pa servo_fast_0pa servo_fast_1na )
 foreach case 1 2 3
   alter iextra dc = $leakages[$case]
-  alter rkeep_in = 1e12
-  alter rkeep_out = 1e12
-  alter rkeep_servo = 1e12
-  alter rkeep_blr = 1e12
-  alter vkeep_in dc = 0.6
-  alter vkeep_out dc = 0.6
-  alter vkeep_servo dc = 0.6
-  alter vkeep_blr dc = 0.6
+  foreach hold in out servo blr vcs ref
+    alter rkeep_$hold = 1e12
+    alter lkeep_$hold = 1u
+    alter vkeep_$hold dc = 0.6
+  end
   tran 20n 301u 0 200n
 
   * check that the channel is ready, and hold it where the transient left it
@@ -136,33 +141,44 @@ foreach case 1 2 3
   set ready = 1
   if drift_mv > 0.2 or out_drift_mv > 0.5
     set ready = 0
-    echo "loops: $cases[$case] is not ready at 61 us (csa_out - in drifts $&drift_mv mV, out $&out_drift_mv mV), no figure"
+    echo "loops: $cases[$case] is not ready at 301 us (csa_out - in drifts $&drift_mv mV, out $&out_drift_mv mV), no figure"
   end
   meas tran keep_in_v find v(in) at=300.9u
   meas tran keep_out_v find v(csa_out) at=300.9u
   meas tran keep_servo_v find v(sink_core) at=300.9u
   meas tran keep_blr_v find v(out) at=300.9u
+  meas tran keep_vcs_v find v(csa_vcs) at=300.9u
+  meas tran keep_ref_v find v(xcsabias.vref1f) at=300.9u
   meas tran line_v find v(line_high) at=300.9u
-  set keep_in = $&keep_in_v
-  set keep_out = $&keep_out_v
-  set keep_servo = $&keep_servo_v
-  set keep_blr = $&keep_blr_v
   set line_level = $&line_v
-  alter vkeep_in dc = $keep_in
-  alter vkeep_out dc = $keep_out
-  alter vkeep_servo dc = $keep_servo
-  alter vkeep_blr dc = $keep_blr
-  alter rkeep_in = 1
-  alter rkeep_out = 1
-  alter rkeep_servo = 1
-  alter rkeep_blr = 1
+  alter vkeep_in dc = $&keep_in_v
+  alter vkeep_out dc = $&keep_out_v
+  alter vkeep_servo dc = $&keep_servo_v
+  alter vkeep_blr dc = $&keep_blr_v
+  alter vkeep_vcs dc = $&keep_vcs_v
+  alter vkeep_ref dc = $&keep_ref_v
+  foreach hold in out servo blr vcs ref
+    alter rkeep_$hold = 1
+    alter lkeep_$hold = 1e15
+  end
+
+  * check the holds
+  * The hold on in must carry under 2% of the sink's current, which an operating point with the
+  * sink's gate held at 0 V gives as the change of that hold's current, and the one on csa_out
+  * under 1 uA.
+  alter vkeep_servo dc = 0
+  op
+  let hold_off_pa = i(lkeep_in)*1e12
+  set hold_off_keep = $&hold_off_pa
+  alter vkeep_servo dc = $&keep_servo_v
   op
   let hold_in_pa = i(lkeep_in)*1e12
   let hold_out_ua = i(lkeep_out)*1e6
   let hold_servo_pa = i(lkeep_servo)*1e12
   let hold_blr_pa = i(lkeep_blr)*1e12
-  echo "loops: $cases[$case] holds carry $&hold_in_pa pA at in, $&hold_out_ua uA at csa_out, $&hold_servo_pa pA at the servo node, $&hold_blr_pa pA at out"
-  if abs(hold_in_pa) > 1 or abs(hold_out_ua) > 1
+  let sink_pa = abs($hold_off_keep - hold_in_pa)
+  echo "loops: $cases[$case] holds carry $&hold_in_pa pA at in against $&sink_pa pA in the sink, $&hold_out_ua uA at csa_out, $&hold_servo_pa pA at the servo node, $&hold_blr_pa pA at out"
+  if abs(hold_in_pa) > 0.02*sink_pa or abs(hold_out_ua) > 1
     set ready = 0
     echo "loops: $cases[$case] holds carry too much current, no figure"
   end

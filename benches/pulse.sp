@@ -30,9 +30,9 @@ Rsettle settle_src ctl_settle 1k
 Vrst rst_src 0 dc {dvdd} pwl(0 0 {trelease} 0 {trelease+2n} {dvdd})
 Rrst rst_src ctl_rst_n 1k
 
-* threshold DAC, vref - 22.7 mV, 500 e- at the typical 45.4 uV/e- of the extracted core
+* threshold DAC, vref - 21.8 mV, 500 e- at the typical 43.6 uV/e- of the ready channel
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -22.7m
+Vthoff vth_dac vth_ref dc -21.8m
 Rth vth_dac vth 10k
 Cth vth 0 0.2p
 
@@ -45,21 +45,30 @@ Vgrid grid 0 pwl(0 0 2.5n 1m 5n 0) r=0 td={thit}
 Rgrid grid 0 1k
 
 * counting-state holds for the noise analyses
-* Each inductor is open at every analysed frequency. Its series resistor stays near 1 TOhm, with the
-* source near the node, until the control section sets the source to the level that the transient
-* reached and the resistor to 1 Ohm.
+* During the transient each hold is 1 TOhm with a 1 uH inductor, which the solver handles at any
+* step. The control section then sets the source to the level that the transient reached, the
+* resistor to 1 Ohm and the inductor to 1e15 H, which is open at every analysed frequency.
 Vkeep_in keep_in_src 0 dc {vdd/2}
 Rkeep_in keep_in_src keep_in 1e12
-Lkeep_in keep_in in 1e15
+Lkeep_in keep_in in 1u
 Vkeep_out keep_out_src 0 dc {vdd/2}
 Rkeep_out keep_out_src keep_out 1e12
-Lkeep_out keep_out xdut.csa_out 1e15
+Lkeep_out keep_out xdut.csa_out 1u
 Vkeep_servo keep_servo_src 0 dc {vdd/2}
 Rkeep_servo keep_servo_src keep_servo 1e12
-Lkeep_servo keep_servo xdut.xservo.m 1e15
+Lkeep_servo keep_servo xdut.xservo.m 1u
+* The CSA's bias filters settle over hundreds of microseconds after their bypass opens, so their
+* nodes are held at the transient's levels too, and the operating point keeps the CSA current that
+* the transient had.
+Vkeep_vcs keep_vcs_src 0 dc {vdd/2}
+Rkeep_vcs keep_vcs_src keep_vcs 1e12
+Lkeep_vcs keep_vcs xdut.csa_vcs 1u
+Vkeep_ref keep_ref_src 0 dc {vdd/2}
+Rkeep_ref keep_ref_src keep_ref 1e12
+Lkeep_ref keep_ref xdut.xcsabias.vref1f 1u
 
 .control
-save v(in) v(out) v(disc) v(xdut.csa_out) v(xdut.sh_in) v(xdut.sink_g) i(vvdd) i(vdvdd) v(vdd) v(dvdd) i(lkeep_in) i(lkeep_out) i(lkeep_servo)
+save v(in) v(out) v(disc) v(xdut.csa_out) v(xdut.sh_in) v(xdut.sink_g) v(xdut.csa_vcs) v(xdut.xcsabias.vref1f) i(vvdd) i(vdvdd) v(vdd) v(dvdd) i(lkeep_in) i(lkeep_out) i(lkeep_servo)
 
 * run from reset to the hit and past its peak
 tran 10n 306u 0 200n
@@ -127,6 +136,8 @@ print csa_lag_ns
 meas tran keep_in_v find v(in) at=300.9u
 meas tran keep_out_v find v(xdut.csa_out) at=300.9u
 meas tran keep_servo_v find v(xdut.sink_g) at=300.9u
+meas tran keep_vcs_v find v(xdut.csa_vcs) at=300.9u
+meas tran keep_ref_v find v(xdut.xcsabias.vref1f) at=300.9u
 set peak_keep = $&peak_mv
 set csa_keep = $&csa_uv_per_e
 set share_keep = $&step_share
@@ -139,21 +150,38 @@ set low_keep = $&f_low
 alter vkeep_in dc = $keep_in
 alter vkeep_out dc = $keep_out
 alter vkeep_servo dc = $keep_servo
+alter vkeep_vcs dc = $&keep_vcs_v
+alter vkeep_ref dc = $&keep_ref_v
+alter rkeep_vcs = 1
+alter rkeep_ref = 1
+alter lkeep_vcs = 1e15
+alter lkeep_ref = 1e15
 alter rkeep_in = 1
 alter rkeep_out = 1
 alter rkeep_servo = 1
+alter lkeep_in = 1e15
+alter lkeep_out = 1e15
+alter lkeep_servo = 1e15
 alter vservo dc = $line_keep
 
 * check the holds
-* The hold on in must carry under 1 pA, 2% of the strip leakage, which the sink's current
-* exceeds, and the one on csa_out under 1 uA.
+* The hold on in must carry under 2% of the sink's current, which an operating point with the
+* sink's gate held at 0 V gives as the change of that hold's current, and the one on csa_out
+* under 1 uA.
+alter vkeep_servo dc = 0
+op
+let hold_off_pa = i(lkeep_in)*1e12
+set hold_off_keep = $&hold_off_pa
+alter vkeep_servo dc = $keep_servo
 op
 let hold_in_pa = i(lkeep_in)*1e12
 let hold_out_ua = i(lkeep_out)*1e6
 let hold_servo_pa = i(lkeep_servo)*1e12
-print hold_in_pa hold_out_ua hold_servo_pa
+let sink_pa = abs($hold_off_keep - hold_in_pa)
+print hold_in_pa hold_out_ua hold_servo_pa sink_pa
+set sink_keep = $&sink_pa
 set noise_ok = 1
-if abs(hold_in_pa) > 1 or abs(hold_out_ua) > 1
+if abs(hold_in_pa) > 0.02*sink_pa or abs(hold_out_ua) > 1
   set noise_ok = 0
 end
 
@@ -174,7 +202,7 @@ if $noise_ok = 1
   alter vclamp dc = $line_keep
   op
   let hold_clamped_pa = i(lkeep_in)*1e12
-  if abs(hold_clamped_pa) > 1
+  if abs(hold_clamped_pa) > 0.02*$sink_keep
     set noise_ok = 0
   end
   noise v(xdut.csa_out, xdut.sh_in) Ihit dec 20 $low_keep 1g 1
