@@ -90,8 +90,9 @@ Rth vth_dac vth 10k
 * counting-state holds for the AC analyses
 * During the transient each hold is 1 TOhm with a 1 uH inductor, which the solver handles at any
 * step. The control section then sets the source to the level that the transient reached, the
-* resistor to 1 Ohm and the inductor to 1e15 H, which is open at every analysed frequency. The hold
-* on out gives the restorer's output a DC level also while its transconductor is off, and the
+* resistor to 1 Ohm and the inductor to 1e15 H, which is open at every analysed frequency. The servo
+* runs, so the sink's gate is held rather than the integrator's node, and the servo's output current
+* at the held gap flows into that hold instead of moving the sink. The hold on out gives the restorer's output a DC level also while its transconductor is off, and the
 * holds on the CSA's bias filters keep the CSA current that the transient had, since those filters
 * settle over hundreds of microseconds after their bypass opens.
 Vkeep_in keep_in_src 0 dc {vdd/2}
@@ -102,7 +103,7 @@ Rkeep_out keep_out_src keep_out 1e12
 Lkeep_out keep_out csa_out 1u
 Vkeep_servo keep_servo_src 0 dc {vdd/2}
 Rkeep_servo keep_servo_src keep_servo 1e12
-Lkeep_servo keep_servo xservo.m 1u
+Lkeep_servo keep_servo sink_core 1u
 Vkeep_blr keep_blr_src 0 dc {vdd/2}
 Rkeep_blr keep_blr_src keep_blr 1e12
 Lkeep_blr keep_blr out 1u

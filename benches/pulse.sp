@@ -68,10 +68,9 @@ Rkeep_ref keep_ref_src keep_ref 1e12
 Lkeep_ref keep_ref xdut.xcsabias.vref1f 1u
 
 .control
-save v(in) v(out) v(disc) v(xdut.csa_out) v(xdut.sh_in) v(xdut.sink_g) v(xdut.csa_vcs) v(xdut.xcsabias.vref1f) i(vvdd) i(vdvdd) v(vdd) v(dvdd) i(lkeep_in) i(lkeep_out) i(lkeep_servo)
 
 * run from reset to the hit and past its peak
-tran 10n 306u 0 200n
+tran 10n 306u 0 100n
 let t0 = 301e-6
 
 * check that the channel is ready before the hit
