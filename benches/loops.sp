@@ -152,6 +152,7 @@ foreach case 1 2 3
   meas tran keep_ref_v find v(xcsabias.vref1f) at=300.9u
   meas tran line_v find v(line_high) at=300.9u
   set line_level = $&line_v
+  set keep_servo = $&keep_servo_v
   alter vkeep_in dc = $&keep_in_v
   alter vkeep_out dc = $&keep_out_v
   alter vkeep_servo dc = $&keep_servo_v
@@ -171,7 +172,7 @@ foreach case 1 2 3
   op
   let hold_off_pa = i(lkeep_in)*1e12
   set hold_off_keep = $&hold_off_pa
-  alter vkeep_servo dc = $&keep_servo_v
+  alter vkeep_servo dc = $keep_servo
   op
   let hold_in_pa = i(lkeep_in)*1e12
   let hold_out_ua = i(lkeep_out)*1e6

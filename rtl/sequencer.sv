@@ -68,15 +68,18 @@ module sequencer #(
 
   // The state flops take disc_meta beside disc_sync, so a hit is seen one to
   // two cycles after its edge. disc_meta has a whole period to settle first.
-  assign detect        = (mode == ARMED) && disc_meta;
+  // While settle is high the servo slews from its preset and out is tied to
+  // vbl, so disc is ignored: a false edge there would hold the servo for
+  // SERVO_WAIT and restart its settling.
+  assign detect        = (mode == ARMED) && disc_meta && !settle_q;
   assign next_count    = count + 1'b1;
   assign servo_expired = (servo_count == WAIT_BITS'(1)) && (mode != BUSY);
   assign settling      = (settle_count != '0);
 
   // Count the settling after reset
   // Edge k after the synchronised release leaves SETTLE - k in the counter.
-  // settle falls on edge FAST; hits count from edge SETTLE + 1. Hits are
-  // sequenced as usual meanwhile, but not reported.
+  // settle falls on edge FAST; hits count from edge SETTLE + 1. From FAST on,
+  // hits are sequenced as usual, but not reported until SETTLE.
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) begin
       settle_count <= SETTLE_BITS'(SETTLE);
@@ -113,7 +116,7 @@ module sequencer #(
       case (mode)
         // Detection overrides the servo timeout
         ARMED:
-          if (disc_meta) begin
+          if (detect) begin
             mode         <= BUSY;
             count        <= '0;
             hold_q       <= 1'b1;

@@ -331,6 +331,15 @@ module sequencer_tb;
     repeat (4) @(negedge clk);
     check("idle held over clock edges", idle_levels(1'b0));
 
+    // Ignore disc while settle is high
+    $display("Fast settle phase");
+    disc = 1'b1;
+    repeat (6) @(negedge clk);
+    check("disc ignored while settle is high", settle === 1'b1 && hold === 1'b0 && clamp === 1'b0 && servo_hold === 1'b0);
+    disc = 1'b0;
+    while (settle === 1'b1) @(negedge clk);
+    repeat (4) @(negedge clk);
+
     // Sequence a hit while settling, then wait the settling out
     $display("Settling after reset");
     follow_hit("hit while settling", $realtime + 8.0, 12, -1, -1);
@@ -427,8 +436,9 @@ module sequencer_tb;
     #3.1 rst_n = 1'b1;
     phase_p2 = 1'b0;
     #0.5 check("idle with p1 on after release", idle_levels(1'b0));
-    // The synchroniser adds two edges before the sequencer can arm.
-    repeat (5) @(negedge clk);
+    // The sequencer arms once settle has fallen, FAST edges after the synchronised release.
+    while (settle === 1'b1) @(negedge clk);
+    repeat (2) @(negedge clk);
     follow_hit("first hit after reset", $realtime + 14.0, 12, -1, -1);
 
     // Hold disc high across reset release
@@ -442,7 +452,8 @@ module sequencer_tb;
     #0.5 check("disc high at release: idle with p1 on", idle_levels(1'b0));
     expect_quiet("disc high at release", 20);
     #3 disc = 1'b0;
-    repeat (4) @(negedge clk);
+    while (settle === 1'b1) @(negedge clk);
+    repeat (2) @(negedge clk);
     follow_hit("first edge after disc fell", $realtime + 7.0, 10, -1, -1);
 
     // Release reset at every phase of the clock
