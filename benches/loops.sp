@@ -129,7 +129,7 @@ foreach case 1 2 3
     alter lkeep_$hold = 1u
     alter vkeep_$hold dc = 0.6
   end
-  tran 20n 301u 0 200n
+  tran 20n 301u 0 100n
 
   * check that the channel is ready, and hold it where the transient left it
   let gap = v(csa_out) - v(in)
@@ -185,10 +185,10 @@ foreach case 1 2 3
     echo "loops: $cases[$case] holds carry too much current, no figure"
   end
 
-  * servo loop in both modes, voltage then current injection, combined
-  foreach mode counting fast
+  * servo loop in the counting mode, then the fast settle mode, voltage then current injection
+  foreach mode 1 2
     if $ready = 1
-      if $mode = fast
+      if $mode = 2
         alter vsettle dc = $line_level
         alter vsettleb dc = 0
         op
@@ -204,7 +204,7 @@ foreach case 1 2 3
       let tv = -{$voltage_run}.v(sink_servo)/{$voltage_run}.v(sink_core)
       let ti = -{$current_run}.i(vprobe)/({$current_run}.i(vprobe) + 1)
       let loop = (tv*ti - 1)/(tv + ti + 2)
-      if $mode = fast
+      if $mode = 2
         wrdata loop_$fast_cases[$case].data loop
         alter vsettle dc = 0
         alter vsettleb dc = $line_level

@@ -87,4 +87,15 @@ XMbusy_flag busy flag vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 XMbusy_late busy late vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMbusy_pflag busy flag stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMbusy_plate stack late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* estimated wire loads
+* The busy, late and enable loop had only gate and junction capacitance, and where out rested near
+* the sensor's 4 mV its edges came faster than the solver could follow.
+CWflag flag vss 2f
+CWflag_b flag_b vss 2f
+CWbusy busy vss 2f
+CWlate late vss 2f
+CWenable enable vss 2f
+CWenable_b enable_b vss 2f
+CWsense sense vss 2f
 .ends blr
