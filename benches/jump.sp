@@ -55,7 +55,7 @@ Cload out 0 0.5p
 
 .control
 save v(xdut.csa_out) v(in)
-tran 5n 307.2u 0 200n
+tran 5n 307.2u 0 50n
 
 * preset sentinels so that a failed measurement cannot leave a stale value
 let before1 = 1e6

@@ -32,7 +32,9 @@ xclampb clamp_b 0 dvdd 0 sg13g2_inv_2
 xhold hold 0 dvdd 0 sg13g2_buf_1
 xservohold servo_hold ctl_servo_hold dvdd 0 sg13g2_buf_1
 xservoholdb servo_hold_b ctl_servo_hold dvdd 0 sg13g2_inv_1
-Vsettle settle_src 0 pwl(0 0 0.2u 0 {0.2u + tramp} {dvdd} {trelease + 30u} {dvdd} {trelease + 30u + 2n} 0)
+* settle stays high through the run, as in the settle phase after reset, since its fall steps the
+* servo's load on its bias line, which the ready bench covers and start-up does not
+Vsettle settle_src 0 pwl(0 0 0.2u 0 {0.2u + tramp} {dvdd})
 Rsettle settle_src ctl_settle 1k
 xsettle settle ctl_settle dvdd 0 sg13g2_buf_1
 xsettleb settle_b ctl_settle dvdd 0 sg13g2_inv_1

@@ -216,6 +216,105 @@ was revised. A second review of the revised plan added R25 to R29.
        every bench within 10 minutes.
      - each bench's time in the run log.
 
+Review of the corner work
+-------------------------
+
+The corner work was read as a whole, and an op of the channel in reset, a transient from it, held
+operating points at slow_cold and a random train were run outside the project. The plan was revised,
+and a second reviewer added R39 to R43.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R30
+     - No bench reached the channel's operating point at slow_cold, and several took an op that came
+       from ngspice's transient fallback. The benches leaned on nodesets, guesses, ``rshunt`` and a
+       temperature sweep.
+     - blocks ten rows
+     - Every line is forced to its reset level by the reset pin, the restorer's tail current always has
+       a path and a 0.1 nA keeper, so the reset op converges by Newton at every corner. Every transient
+       bench starts in reset and releases it; the pulse and loops benches hold ``in``, ``csa_out`` and
+       the servo node through 10¹⁵ H for their AC and noise analyses and print each hold's current.
+     - every bench from reset (``signoff run signoff/algflip.toml``); reset op by Newton at all four corners (scratch op runs). Holds and their currents in the pulse and loops logs.
+   * - R31
+     - The 2 nA preset charged 10 pF by 0.4 mV in a 2 µs reset, and its planted fault read almost the
+       clean margin.
+     - blocks start-up in use
+     - Ten-unit replica, a follower with 15 µA of slew and a bootstrapped switch; 6 µs power-up reset.
+     - preset bench from power-up with a 6 µs reset at every corner, and its planted fault (``tests/faults/preset_mirror_width.patch``).
+   * - R32
+     - The release term was 84 to 175 e⁻.
+     - blocks enc
+     - Sampled noise printed by device, 8 pF on ``csa_out`` to narrow the band, a quieter booster;
+       three attempts in the design notes.
+     - pulse bench, ``release_e`` and the sampled noise by device in its log; attempts in the design notes. The term stays above 50 e⁻ (``signoff/pending``).
+   * - R33
+     - The release left ``shp_out`` 3.6 to 5.5 mV low and ``out`` crept over the chain.
+     - degrades resolution at rate
+     - A random-train bench of the project's own (``train``) with the peak spread. The release level
+       and the restorer's restart are not changed yet.
+     - train bench (``train_count``, ``train_spread``) and the chain log; still open in ``signoff/pending``.
+   * - R34
+     - ``rst_n`` was released asynchronously into the settle counter and the state flops.
+     - corrupts the settle time
+     - Two-stage reset synchroniser, asynchronous assertion.
+     - sequencer testbench: reset released at 20 phases of the clock, settle and fast counts exact.
+   * - R35
+     - The ENC was taken with the servo running.
+     - wrong figure
+     - The pulse bench holds the servo for its noise analyses, with its node held at the level that
+       ``sink_g`` reached.
+     - pulse bench.
+   * - R36
+     - The threshold pin was read from a drifting start.
+     - threshold off by 6%
+     - Not changed yet: the channel is not ready within the benches' wait (R38).
+     - ``signoff/pending`` (``threshold_pin``).
+   * - R37
+     - The held sink drifted up to 369.5 pA/s.
+     - degrades the baseline at rate
+     - Held switches idle 0.13 to 0.27 V under the node, bootstrapped preset switch; three attempts.
+     - hold bench at every corner; fast_cold stays open (``signoff/pending``).
+   * - R38
+     - No figure for the time from reset to counting.
+     - missing datasheet figure
+     - ``ready`` bench with 0, 50 pA and 1 nA, row ``ready``.
+     - ready bench at every corner; the 50 µs limit is not met after three attempts (design notes, ``signoff/pending``).
+   * - R39
+     - A co-simulated bench that settles on the 39.5 MHz clock would double the chain bench.
+     - blocks CI on 2 cores
+     - The chain and train benches run reset and the settle phase on a 1 MHz clock with the cosim top's
+       bench counts (30 and 60 cycles) and switch to 39.5 MHz 2 µs before the first hit.
+     - chain and train benches; their times are in ``signoff/pending`` (``run_time``).
+   * - R40
+     - ``out`` cannot come within 0.5 mV of ``vref`` in 50 µs with the 200 µs restorer alone.
+     - blocks the ready row
+     - ``out`` tied to ``vbl`` through 1 MΩ while ``settle`` is high, the coupling capacitor shorted in
+       reset. A plain switch to ``vbl`` oscillated near 2 MHz through the shaper's reference.
+     - ready bench.
+   * - R41
+     - A filtered release phase costs counts that the slow corner does not have.
+     - blocks count or hides noise
+     - No filtered phase: the CSA's band is narrowed instead, which costs no counts.
+     - pulse bench, chain bench release margins.
+   * - R42
+     - A tenfold step of the servo's tail current couples 3,000 to 5,000 e⁻ into ``in``.
+     - blocks the ready row
+     - The fast mode steers the pair's current to fast mirrors after the pair; the tail never moves.
+       The mode still changes with phase p1 on, not with both phases on.
+     - loops bench, servo in both modes (``pm_servo_range``).
+   * - R43
+     - A 2 µA replica and a minimum switch cannot reach the preset in a 2 µs reset.
+     - blocks start-up
+     - See R31.
+     - preset bench from power-up, with its planted fault.
+
 Second review of the plan
 -------------------------
 

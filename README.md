@@ -68,10 +68,10 @@ pulse bench adds the noise that the clamp release samples.
 | in | analog in | strip electrode, collects holes |
 | out | analog out | shaper output after the base-line restorer, pulses go from `vref` towards vss, drives an external 0.5 pF peak detector |
 | vref | analog out | the baseline `vbl`, reference for the threshold DAC |
-| vth | analog in | discriminator threshold, `vref` − 22.7 mV, the same voltage at every corner: 500 e⁻ at the typical 45.4 µV/e⁻ (see `threshold_pin` in `signoff/pending` for the runs that read 42.9) |
+| vth | analog in | discriminator threshold, `vref` − 21.8 mV, the same voltage at every corner: 500 e⁻ at the typical 43.6 µV/e⁻ of the ready channel (pulse bench at typ) |
 | hit | digital out | one clock-long pulse for each counted hit |
 | clk | digital in | 40 MHz sequencer clock |
-| rst_n | digital in | asynchronous reset, active low; holds `csa_out` at `in`, presets the servo so that the sink starts at 2 nA, shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; after it the sequencer reports no hit for 2,000,000 clock cycles (50 ms) while the servo settles, with the beam off |
+| rst_n | digital in | asynchronous reset, active low, at least 6 µs long at power-up so that the servo's preset reaches its level; forces every control line to its reset level (both flip phases on, clamp, holds, settle), shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; released through a two-stage synchroniser, after which `settle` stays high for 1,200 clock cycles (30 µs: servo fast mode, `out` tied to `vref` through 1 MΩ, `disc` ignored) and no hit is reported for 2,400 cycles (60 µs); settle with the beam off |
 | vdd | supply | analog, 1.08 to 1.32 V |
 | dvdd | supply | sequencer and control-line drivers, at the same voltage as vdd |
 | vss | supply | ground and substrate |
@@ -83,7 +83,7 @@ pulse bench adds the noise that the clamp release samples.
 | `circuits/` | one subcircuit per block (`bias`, `csa_core`, `csa_bias`, `csa_servo`, `pzc`, `shaper`, `blr`, `disc`) and `channel.spice`, the top level with the kit cells and the co-simulated sequencer |
 | `layout/` | `csa_core.py`, which draws the CSA core with the kit's PCells, and `csa_core_png.py`, which draws `doc/csa_core_layout.png` from it |
 | `rtl/` | `sequencer.sv`, its d_cosim top and its build rule |
-| `benches/` | the ngspice decks that sign-off runs (`pulse`, `chain`, `jump`, `loops`, `startup`, `hold`, `preset`, `recovery`), their two post scripts and the strip model |
+| `benches/` | the ngspice decks that sign-off runs (`pulse`, `chain`, `train`, `jump`, `loops`, `startup`, `ready`, `hold`, `preset`, `recovery`), `train.py`, which writes `train.sp` with its fixed-seed hit list, their two post scripts and the strip model |
 | `signoff/` | the sign-off configurations (`algflip.toml` for the channel, `csa_core.toml` for the drawn core), the locked limits and the list of open items |
 | `tests/` | the project's own tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | design notes and the design review table |
@@ -98,7 +98,7 @@ Icarus Verilog, Yosys, the ihp-sg13g2 kit under `$PDK_ROOT`, and a Python with K
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for `d_cosim`, draws the CSA core, runs the pulse and chain benches at typ, and writes `build/results_typ.md` |
+| `make` | builds the sequencer for `d_cosim`, draws the CSA core, runs the pulse and chain benches at typ, and writes and prints `build/results_typ.md`; it ends non-zero while a row at typ is missed or a bench could not run |
 | `make layout` | draws the CSA core into `build/gds/csa_core.gds` |
 | `make test` | runs the project's tests (`tests/run`), then `signoff run` on each configuration in `signoff/` |
 | `signoff sim signoff/algflip.toml BENCH --corner typ` | runs one bench at one corner while you design |
