@@ -7,7 +7,7 @@ module sequencer #(
   parameter int RELEASE    = 43,
   parameter int SERVO_WAIT = 800,
   parameter int FAST       = 1200,  // settle high, 30 us at 40 MHz
-  parameter int SETTLE     = 2400   // no hit reported, 60 us at 40 MHz
+  parameter int SETTLE     = 12000  // no hit reported, 300 us at 40 MHz
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -68,9 +68,8 @@ module sequencer #(
 
   // The state flops take disc_meta beside disc_sync, so a hit is seen one to
   // two cycles after its edge. disc_meta has a whole period to settle first.
-  // While settle is high the servo slews from its preset and out is tied to
-  // vbl, so disc is ignored: a false edge there would hold the servo for
-  // SERVO_WAIT and restart its settling.
+  // While settle is high the servo slews from its preset in its fast mode and
+  // out is tied to vbl, so disc is ignored.
   assign detect        = (mode == ARMED) && disc_meta && !settle_q;
   assign next_count    = count + 1'b1;
   assign servo_expired = (servo_count == WAIT_BITS'(1)) && (mode != BUSY);
@@ -79,7 +78,8 @@ module sequencer #(
   // Count the settling after reset
   // Edge k after the synchronised release leaves SETTLE - k in the counter.
   // settle falls on edge FAST; hits count from edge SETTLE + 1. From FAST on,
-  // hits are sequenced as usual, but not reported until SETTLE.
+  // hits are sequenced as usual, but not reported until SETTLE, and the servo
+  // is held only through each sequence.
   always_ff @(posedge clk or negedge rst_sync)
     if (!rst_sync) begin
       settle_count <= SETTLE_BITS'(SETTLE);
@@ -137,17 +137,21 @@ module sequencer #(
           end
 
           // Close the other phase
+          // While settling the servo is not held past the release, so that
+          // false edges of the settling channel do not stop its settling.
           if (next_count == COUNT_BITS'(FLIP_ON)) begin
             phase_p2    <= !phase_p2;
             flip_p1_q   <= phase_p2;
             flip_p2_q   <= !phase_p2;
-            servo_count <= WAIT_BITS'(SERVO_WAIT);
+            servo_count <= settling ? '0 : WAIT_BITS'(SERVO_WAIT);
           end
 
           // Release the shaper
           if (next_count == COUNT_BITS'(RELEASE)) begin
             clamp_q <= 1'b0;
             hold_q  <= 1'b0;
+            if (servo_count == '0)
+              servo_hold_q <= 1'b0;
             if (disc_sync)
               mode <= DISARMED;
             else

@@ -24,8 +24,10 @@ module sequencer_cosim (
 
   // Bench counts of the 1 MHz settle clock
   // Benches start in reset and settle on a 1 MHz clock before the 39.5 MHz
-  // one: settle high for 30 us, no hit reported for 60 us.
-  sequencer #(.FAST(30), .SETTLE(60)) core (
+  // one: settle high for 30 us, no hit reported and the servo held only
+  // during a sequence for 290 us, which ends before the benches switch the
+  // clock at 304 us.
+  sequencer #(.FAST(30), .SETTLE(290)) core (
     .clk,
     .rst_n,
     .disc,

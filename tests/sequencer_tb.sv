@@ -16,7 +16,7 @@ module sequencer_tb;
 
   // Defaults of the RTL
   localparam int FAST_DEFAULT   = 1200;
-  localparam int SETTLE_DEFAULT = 2400;
+  localparam int SETTLE_DEFAULT = 12000;
 
   // Reset release phases over one period
   localparam int PHASES = 20;
@@ -128,7 +128,7 @@ module sequencer_tb;
                             input int drop_at, input int rise_again, input int drop_again);
     realtime first_edge, detect_edge;
     bit      old_p2, hit_ok, hold_ok, clamp_ok, flip_ok, servo_ok;
-    bit      expect_p1, expect_p2, report;
+    bit      expect_p1, expect_p2, report, quick;
     int      first_bad;
 
     // Raise disc
@@ -156,6 +156,7 @@ module sequencer_tb;
       if (k == 0) begin
         detect_cycle = cycle;
         report = since_sync > SETTLE;
+        quick  = since_sync + FLIP_ON <= SETTLE;
       end
 
       // Compare with the expected levels
@@ -165,7 +166,7 @@ module sequencer_tb;
       if (hold !== (k < RELEASE)) hold_ok = 1'b0;
       if (clamp !== (k >= CLAMP_ON && k < RELEASE)) clamp_ok = 1'b0;
       if (flip_p1 !== expect_p1 || flip_p2 !== expect_p2) flip_ok = 1'b0;
-      if (servo_hold !== 1'b1) servo_ok = 1'b0;
+      if (servo_hold !== (k < RELEASE || !quick)) servo_ok = 1'b0;
       if (first_bad < 0 && !(hit_ok && hold_ok && clamp_ok && flip_ok && servo_ok))
         first_bad = k;
 
@@ -189,7 +190,7 @@ module sequencer_tb;
     check({label, ": hold from detection to release"}, hold_ok);
     check({label, ": clamp from CLAMP_ON to RELEASE"}, clamp_ok);
     check({label, ": phases open at FLIP_OFF, swap at FLIP_ON"}, flip_ok);
-    check({label, ": servo_hold through the sequence"}, servo_ok);
+    check({label, quick ? ": servo_hold until release while settling" : ": servo_hold through the sequence"}, servo_ok);
   endtask
 
   // Expect no detection for a number of cycles
@@ -343,9 +344,10 @@ module sequencer_tb;
     // Sequence a hit while settling, then wait the settling out
     $display("Settling after reset");
     follow_hit("hit while settling", $realtime + 8.0, 12, -1, -1);
-    expect_servo_fall("hit while settling", detect_cycle + FLIP_ON);
-    check("settling over by the servo timeout", since_sync > SETTLE);
-    check("settle low by the servo timeout", settle === 1'b0);
+    repeat (20) @(negedge clk);
+    check("hit while settling: servo free after release", servo_hold === 1'b0);
+    while (since_sync <= SETTLE) @(negedge clk);
+    check("settle low once settled", settle === 1'b0);
 
     // Sweep the disc edge over the clock period
     $display("Clock phase sweep");
