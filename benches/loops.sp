@@ -4,6 +4,10 @@ algflip loops: loop gains of the CSA, the servo, the shaper and the restorer
 .include ../circuits/shaper.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Take the truncation error as estimated. Without it the runs at slow_cold and slow_hot stopped
+* with "timestep too small" (design notes, "Bench starts and the solver").
+.option trtol=1
+
 * supplies
 Vvdd vdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
