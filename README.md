@@ -20,46 +20,49 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 ## Results
 
 The CSA core is drawn (`layout/csa_core.py`), and every bench simulates its extraction, with the other
-blocks as schematics. There is no model yet. Each figure below comes from `signoff run
-signoff/algflip.toml` in the CI run at commit 95a71d3 (21 minutes on 8 cores), which ended SIGNOFF OPEN:
-every row that is not met stands in `signoff/pending` with its reason. `signoff/csa_core.toml` ended
-SIGNOFF PASS in the same run. At slow_cold the jump and pulse benches start from a
-temperature sweep (`benches/start.inc`); the loops, hold and chain benches and the noise analyses have
-no start there yet.
+blocks as schematics. There is no model yet. Every bench starts the channel in reset, with no nodeset,
+guess list or `.option rshunt`, and waits 300 µs after the release before its stimulus. Each figure
+below comes from `signoff run signoff/algflip.toml` at commit a451fb1 (48 minutes on 8 cores), which
+ended SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its reason, and the
+planted preset fault was caught. `signoff/csa_core.toml` ended SIGNOFF PASS at the same commit. At
+slow_cold the chain and train benches stop with "timestep too small" 10.5 µs after reset, so their
+rows have no figure there (`solver_stops`).
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | count_typical, hits of 30 | 30 | 30 | | | | met |
 | count, hits of 30 | 30 | 30 | no figure | 30 | 30 | open |
-| power, mW | ≤ 1.7 | 0.818 | | | | met |
-| pileup, 20th peak against the first, % | ≤ 5 | 4.44 | no figure | 4.74 | 3.69 | open |
-| peaking, µs | 0.8 to 1.25 | 0.998 | 1.213 | 1.220 | 0.802 | met |
-| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 178.0 | no figure | 210.9 | 140.4 | open |
-| jump, mV | ≤ 2 | 0.741 | 0.209 | 0.305 | 0.576 | met |
-| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 18 | 20 | 18 | open |
-| pm_csa, deg | ≥ 60 | 108.4 | no figure | 99.2 | 111.7 | open |
-| pm_servo at 50 pA, deg | ≥ 45 | 67.3 | no figure | 58.9 | 72.7 | open |
-| pm_blr, deg | ≥ 45 | 89.9 | no figure | 87.9 | 93.5 | open |
-| pm_shaper, deg | ≥ 60 | 66.8 | no figure | 64.8 | 67.3 | open |
-| startup, µs | ≤ 20 | 5.75 | 8.16 | 6.83 | 4.70 | met |
+| power, mW | ≤ 1.7 | 0.839 | | | | met |
+| pileup, 20th peak against the first, % | ≤ 5 | 10.16 | no figure | 12.32 | 11.48 | open |
+| peaking, µs | 0.8 to 1.25 | 1.005 | 1.229 | 1.233 | 0.806 | met |
+| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 138.8 | 143.6 | 160.0 | 126.2 | open |
+| jump, mV | ≤ 2 | 0.564 | 0.528 | 0.275 | 0.363 | met |
+| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 11 | 20 | 20 | open |
+| pm_csa, deg | ≥ 60 | 98.3 | 97.3 | 98.0 | 97.9 | met |
+| pm_servo at 50 pA, deg | ≥ 45 | 73.2 | 56.1 | 66.4 | 77.5 | met |
+| pm_blr, deg | ≥ 45 | 113.3 | 95.0 | 97.5 | no crossover | open |
+| pm_shaper, deg | ≥ 60 | 64.1 | 67.4 | 64.8 | 62.7 | met |
+| startup, µs | ≤ 20 | 5.75 | 9.35 | 6.85 | 4.70 | met |
 
-The jump bench's mismatch samples, in the same run: 76 of the 80 start and meet the row, the worst at
-1.676 mV (typ); samples 12 and 15 at slow_cold and 6 and 7 at fast_cold have no start (design notes,
-"Operating point at slow_cold").
+At slow_cold 3 of the 20 jump mismatch samples give 3.11 to 5.50 mV, 5 have not settled 300 µs after
+reset, and one stops; the worst of the other corners is 1.34 mV (typ).
 
 The project adds rows of its own in `signoff/algflip.toml`:
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| preset_margin, out above vth after reset, mV | ≥ 0 | 25.3 | −44.1 | 24.0 | 24.0 | open |
-| pm_servo_range, servo margin over 0 to 1 nA, deg | ≥ 45 | 64.3 | no figure | 55.6 | 70.7 | open |
-| recovery, out back within 1 mV from an empty coupling capacitor, µs | ≤ 5 | 20 | 20 | 20 | 20 | open |
-| hold_drift, drift of the held sink, pA/s | ≤ 5 | see `signoff/pending` | | | | open |
+| ready, µs from the release of reset | ≤ 50 | not settled by 400 | not settled | not settled | 219.9 | open |
+| preset_margin, out above vth after reset, mV | ≥ 0 | 36.9 | 27.7 | 27.4 | 45.5 | met |
+| pm_servo_range, servo margin over 0 to 1 nA and both modes, deg | ≥ 45 | 41.2 | no figure | 52.8 | 32.2 | open |
+| train_count, hits of 24 | 24 | 24 | no figure | 24 | 24 | open |
+| train_spread, peak spread of the random train, % rms | ≤ 0.5 | 4.48 | no figure | 5.99 | 5.95 | open |
+| recovery, out back within 1 mV from an empty coupling capacitor, µs | ≤ 5 | no figure | no figure | no figure | 50.9 | open |
+| hold_drift, drift of the held sink, pA/s | ≤ 5 | 4.11 | 1.13 | 1.31 | 15.2 | open |
 
 The drawn core passes the kit's KLayout DRC and LVS against its schematic (18 devices and 15 ports) in
 `signoff/csa_core.toml`, on 4,150 µm². The design notes give its parasitics. ngspice has no periodic
-noise analysis, so the ENC is an estimate from `.noise` with the control lines static, to which the
-pulse bench adds the noise that the clamp release samples.
+noise analysis, so the ENC is an estimate from `.noise` of the held counting state, with the control
+lines static, to which the pulse bench adds the noise that the clamp release samples.
 
 ## Pins
 
