@@ -28,7 +28,7 @@ xshaper sh_in shp_out clamp clamp_b vref ib_shaper stage1 amp1_out compensation1
 xamp1 sh_in vref amp1_out compensation1 ib_shaper vdd 0 shaper_amplifier
 xamp2 summing vref amp2_out compensation2 ib_shaper vdd 0 shaper_amplifier
 xblr shp_out out hold settle settle_b rst rst_b vref ib_blr vdd 0 blr
-xdisc out vth disc_o ib_disc vdd 0 disc
+xdisc out vth disc_o settle_b ib_disc vdd 0 disc
 
 * top-level routing as in the channel core
 Cw_in in 0 25f
@@ -86,9 +86,9 @@ Rclampb clampb_src clamp_b 1k
 Vhold hold_src 0 dc 0 pwl(0 {dvdd} {trelease} {dvdd} {trelease+2n} 0)
 Rhold hold_src hold 1k
 
-* threshold DAC, vref - 21.8 mV, 500 e- at the typical 43.6 uV/e- of the ready channel
+* threshold DAC, vref - 22.1 mV, 500 e- at the typical 44.2 uV/e- of the ready channel
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -21.8m
+Vthoff vth_dac vth_ref dc -22.1m
 Rth vth_dac vth 10k
 
 * counting-state holds for the AC analyses

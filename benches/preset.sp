@@ -27,9 +27,9 @@ Rsettle 0 ctl_settle 1k
 Vrst rst_src 0 pwl(0 0 {reset_time} 0 {reset_time+2n} {dvdd})
 Rrst rst_src ctl_rst_n 1k
 
-* threshold DAC, vref - 21.8 mV, 500 e- at the typical 43.6 uV/e- of the ready channel
+* threshold DAC, vref - 22.1 mV, 500 e- at the typical 44.2 uV/e- of the ready channel
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -21.8m
+Vthoff vth_dac vth_ref dc -22.1m
 Rth vth_dac vth 10k
 Cth vth 0 0.2p
 

@@ -29,7 +29,7 @@ Rrst rst_src ctl_rst_n 1k
 
 * threshold DAC and peak detector load
 Evth vth_ref 0 vref 0 1
-Vthoff vth_dac vth_ref dc -21.8m
+Vthoff vth_dac vth_ref dc -22.1m
 Rth vth_dac vth 10k
 Cth vth 0 0.2p
 Cload out 0 0.5p

@@ -59,7 +59,7 @@ Vm_boost vdd vdd_boost 0
 xpzc csa_out sh_in vrf vdd 0 pzc
 xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd 0 shaper
 xblr shp_out out hold settle settle_b rst rst_b vref ib_blr vdd 0 blr
-xdisc out vth disc_o ib_disc vdd 0 disc
+xdisc out vth disc_o settle_b ib_disc vdd 0 disc
 Rth vref vth 10k
 Cth vth 0 0.2p
 Cload out 0 0.5p

@@ -32,17 +32,8 @@ XMtrickle trickle trickle vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps
 XMsource nano trickle vdd vdd sg13_lv_pmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMnano nano nano vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
-* steered tail, about 1.8 nA for 26 nS
-XMtail steer nano vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-
-* steer the tail to the pair or to vdd
-* The tail current always has a path, so no node of the transconductor floats in hold.
-XMenable steer enable   tail vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-XMdump   vdd   enable_b steer vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
-* Keep 0.1 nA in the pair while the tail is steered away, so that tail and mirror keep their DC
-* level, which an operating point at ss and 0 C cannot find from off devices alone. Over a 2 us
-* pulse it moves out by under 0.05 mV.
-XMkeep tail nano vss vss sg13_lv_nmos w=0.15u l=21u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* tail, about 1.8 nA for 26 nS
+XMtail tail nano vss vss sg13_lv_nmos w=1u l=30u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * enable unless held or busy
 XMenable_p1 enable_stack hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
@@ -54,10 +45,19 @@ XMenable_bp enable_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0
 
 * transconductor, out pulled towards vbl
 XMota_vbl mirror vbl tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMota_out out    out tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XMota_out drive  out tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 * Make the mirror output 3% narrow, so that its larger drain voltage does not lift the baseline.
 XMota_diode  mirror mirror vdd vdd sg13_lv_pmos w=2u l=60u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
-XMota_mirror out    mirror vdd vdd sg13_lv_pmos w=1.94u l=60u ng=1 as=0.7p ad=0.7p ps=4.6u pd=4.6u
+XMota_mirror drive  mirror vdd vdd sg13_lv_pmos w=1.94u l=60u ng=1 as=0.7p ad=0.7p ps=4.6u pd=4.6u
+
+* steer the output to out or to vbl
+* The pair and its mirror run through every hit, and only the output current is switched. With the
+* tail switched instead, the mirror's slow gate kept driving about 1 nA into out while the tail
+* was off, which lifted out by 0.27 mV a hit at 500 kcps.
+XMout_n  drive enable   out vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMout_p  drive enable_b out vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpark_n drive enable_b vbl vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpark_p drive enable   vbl vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * pulse sensor, 4 mV below vbl
 * The 8.6:8 width ratio in weak inversion and the load's drain voltage set the 4 mV together.
@@ -89,13 +89,16 @@ XMbusy_pflag busy flag stack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34
 XMbusy_plate stack late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 
 * estimated wire loads
-* The busy, late and enable loop had only gate and junction capacitance, and where out rested near
-* the sensor's 4 mV its edges came faster than the solver could follow.
-CWflag flag vss 2f
-CWflag_b flag_b vss 2f
-CWbusy busy vss 2f
-CWlate late vss 2f
-CWenable enable vss 2f
-CWenable_b enable_b vss 2f
-CWsense sense vss 2f
+* The busy, late and enable loop had only gate and junction capacitance. Where out drifted across
+* the sensor's 4 mV during the settle phase, its edges came faster than the solver could follow,
+* with 2 fF as well once the enable line switched the output at out, so each net carries 10 fF,
+* the load of about 60 um of wire.
+CWflag flag vss 10f
+CWflag_b flag_b vss 10f
+CWbusy busy vss 10f
+CWlate late vss 10f
+CWenable enable vss 10f
+CWenable_b enable_b vss 10f
+CWsense sense vss 10f
+CWdrive drive vss 10f
 .ends blr

@@ -17,7 +17,7 @@ xservo in csa_out sink_g servo_hold servo_hold_b settle settle_b rst rst_b vref 
 xpzc csa_out sh_in vrf vdd vss pzc
 xshaper sh_in shp_out clamp clamp_b vref ib_shaper vdd vss shaper
 xblr shp_out out hold settle settle_b rst rst_b vref ib_blr vdd vss blr
-xdisc out vth disc_o ib_disc vdd vss disc
+xdisc out vth disc_o settle_b ib_disc vdd vss disc
 
 * control line drivers on dvdd
 * The reset pin alone forces every line to its reset level (both flip phases on, clamp, holds and

@@ -1,6 +1,6 @@
 * Discriminator with hysteresis
 
-.subckt disc out vth disc_o ib_disc vdd vss
+.subckt disc out vth disc_o settle_b ib_disc vdd vss
 
 * bias reference
 XMdiode ib_disc ib_disc vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
@@ -32,10 +32,14 @@ XMright stage right vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=1.6p ad=1.2p ps=12u p
 XMfold  fold  fold  vss vss sg13_lv_nmos w=4u l=1u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
 XMstage stage fold  vss vss sg13_lv_nmos w=4u l=1u ng=2 as=0.8p ad=0.6p ps=6u pd=4u
 
-* inverters to the rail
-* Set the first inverter's threshold low, near the fold node, so that the second stage adds little offset.
-XMinv1_n middle stage vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+* gate and inverter to the rail
+* Set the first gate's threshold low, near the fold node, so that the second stage adds little offset.
+* Hold the output low while settle is high, when the sequencer ignores disc anyway. Out then
+* drifts across vth slowly, and the hysteresis loop's snap in such a crossing stopped the solver.
+XMinv1_n middle stage gate vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+XMrun_n  gate settle_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 XMinv1_p middle stage vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMrun_p  middle settle_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMinv2_n disc_o middle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMinv2_p disc_o middle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
 .ends disc

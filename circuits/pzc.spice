@@ -4,10 +4,10 @@
 * Cpz, 4.0 pF, bottom plate on the driven side
 XCPZ sh_in csa_out cap_cmim w=51.5u l=51.5u
 
-* CSA load, 8 pF
-* Slows the CSA to about 50 ns, so that the clamp release samples less of its
-* wideband noise. The flip still settles within the clamp.
-XCL csa_out vss cap_cmim w=72.8u l=72.8u
+* CSA load, 4 pF
+* Narrows the CSA's band, so that the clamp release samples less of its wideband noise.
+* With 8 pF the flip settled with 80 ns, and the 0.3 mV left at the release cost 6% of pile-up.
+XCL csa_out vss cap_cmim w=51.5u l=51.5u
 
 * Rpz
 * 80 fingers of the Rf device on the same vrf, so Rpz*Cpz tracks Rf*Cf

@@ -48,18 +48,18 @@ Xconnect extra out on on_b vdd vss shaper_switch n=2u p=2u
 Xrest extra rest on_b on vdd vss shaper_switch n=1u p=1u
 .ends shaper_boost
 
-* Ladder resistor, 792 kOhm
+* Ladder resistor, 835 kOhm
 .subckt shaper_ladder a b vss
 
 * Split the rppd into eight segments, because its 0.18 pF of body capacitance is a third of C1 and sets the time constant as much as C1.
-XR1 a  n1 vss rppd w=0.5u l=195.39u
-XR2 n1 n2 vss rppd w=0.5u l=195.39u
-XR3 n2 n3 vss rppd w=0.5u l=195.39u
-XR4 n3 n4 vss rppd w=0.5u l=195.39u
-XR5 n4 n5 vss rppd w=0.5u l=195.39u
-XR6 n5 n6 vss rppd w=0.5u l=195.39u
-XR7 n6 n7 vss rppd w=0.5u l=195.39u
-XR8 n7 b  vss rppd w=0.5u l=195.39u
+XR1 a  n1 vss rppd w=0.5u l=205.96u
+XR2 n1 n2 vss rppd w=0.5u l=205.96u
+XR3 n2 n3 vss rppd w=0.5u l=205.96u
+XR4 n3 n4 vss rppd w=0.5u l=205.96u
+XR5 n4 n5 vss rppd w=0.5u l=205.96u
+XR6 n5 n6 vss rppd w=0.5u l=205.96u
+XR7 n6 n7 vss rppd w=0.5u l=205.96u
+XR8 n7 b  vss rppd w=0.5u l=205.96u
 .ends shaper_ladder
 
 * Shaper network, everything but the two amplifiers
@@ -74,8 +74,8 @@ XR8 n7 b  vss rppd w=0.5u l=195.39u
 * bias reference
 XMdiode ib_shaper ib_shaper vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 
-* stage 1 feedback, 761 kOhm and 0.5 pF
-* The time constant is set with the CSA's 50 ns lag in place.
+* stage 1 feedback, 835 kOhm and 0.5 pF
+* The time constant is set with the CSA's 30 ns lag in place.
 XR1 stage1 sh_in vss shaper_ladder
 XC1 sh_in stage1 cap_cmim w=18u l=18.4u
 
@@ -87,22 +87,22 @@ Xboost compensation1 stage1_boost vbl clamp clamp_b vdd vss shaper_boost
 
 * stage 2, multiple-feedback low-pass with two real poles
 * Q is 0.5 with Ca = 9 C2 and R3 = R2/9, gain R2/Rin = 8
-XRin stage1 lowpass vss rppd w=0.5u l=195.39u
+XRin stage1 lowpass vss rppd w=0.5u l=205.96u
 XCa lowpass vss cap_cmim w=55u l=55.2u
-XR3 lowpass summing vss rppd w=0.5u l=174.78u
+XR3 lowpass summing vss rppd w=0.5u l=184.23u
 XR2 lowpass shp_out vss shaper_ladder
 XC2 summing shp_out cap_cmim w=18u l=18.4u
 
 * Speed stage 2 up twentyfold while clamped instead of shorting C2.
 * Its DC gain stays 8, so it settles at its own rest level whatever the offsets of both amplifiers.
 * Each switch sits on a low-impedance node or on the 4.5 pF, and its width scales with 1/R so that Ron keeps the ratio.
-XRin_fast stage1_fast lowpass vss rppd w=0.5u l=10.03u
+XRin_fast stage1_fast lowpass vss rppd w=0.5u l=10.57u
 Xin_fast stage1 stage1_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
 Xin_dummy stage1_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
-XR2_fast lowpass shp_out_fast vss rppd w=0.5u l=82.11u
+XR2_fast lowpass shp_out_fast vss rppd w=0.5u l=86.55u
 Xout_fast shp_out shp_out_fast clamp clamp_b vdd vss shaper_switch n=2u p=1u
 Xout_dummy shp_out_fast clamp clamp_b vdd vss shaper_dummy n=1u p=0.5u
-XR3_fast summing lowpass_fast vss rppd w=0.5u l=8.97u
+XR3_fast summing lowpass_fast vss rppd w=0.5u l=9.46u
 Xsum_fast lowpass lowpass_fast clamp clamp_b vdd vss shaper_switch n=16u p=8u
 Xsum_dummy lowpass_fast clamp clamp_b vdd vss shaper_dummy n=8u p=4u
 * Ca holds the charge that the switch leaves on its side, so it gets a dummy too.

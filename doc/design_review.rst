@@ -237,8 +237,8 @@ and a second reviewer added R39 to R43.
        from ngspice's transient fallback. The benches leaned on nodesets, guesses, ``rshunt`` and a
        temperature sweep.
      - blocks ten rows
-     - Every line is forced to its reset level by the reset pin, the restorer's tail current always has
-       a path and a 0.1 nA keeper, so the reset op converges by Newton at every corner. Every transient
+     - Every line is forced to its reset level by the reset pin, the restorer's pair and mirror always
+       run and only its output current is steered, so the reset op converges by Newton at every corner. Every transient
        bench starts in reset and releases it; the pulse and loops benches hold ``in``, ``csa_out`` and
        the servo node through 10¹⁵ H for their AC and noise analyses and print each hold's current.
      - every bench from reset (``signoff run signoff/algflip.toml``); reset op by Newton at all four corners (scratch op runs). Holds and their currents in the pulse and loops logs.
@@ -251,15 +251,18 @@ and a second reviewer added R39 to R43.
    * - R32
      - The release term was 84 to 175 e⁻.
      - blocks enc
-     - Sampled noise printed by device, 8 pF on ``csa_out`` to narrow the band, a quieter booster;
+     - Sampled noise printed by device, 8 pF (now 4 pF, see R33) on ``csa_out`` to narrow the band, a quieter booster;
        three attempts in the design notes.
      - pulse bench, ``release_e`` and the sampled noise by device in its log; attempts in the design notes. The term stays above 50 e⁻ (``signoff/pending``).
    * - R33
      - The release left ``shp_out`` 3.6 to 5.5 mV low and ``out`` crept over the chain.
      - degrades resolution at rate
-     - A random-train bench of the project's own (``train``) with the peak spread. The release level
-       and the restorer's restart are not changed yet.
-     - train bench (``train_count``, ``train_spread``) and the chain log; still open in ``signoff/pending``.
+     - A random-train bench of the project's own (``train``) with the peak spread. The CSA load is
+       halved so that the flip settles before the release, and the restorer steers only its output
+       current, so ``out`` no longer creeps. The release level at slow_hot and the restorer's restart
+       are not changed yet (design notes, "Baseline attempts").
+     - chain bench (``pileup``) and its log, train bench (``train_count``, ``train_spread``); the rest
+       open in ``signoff/pending``.
    * - R34
      - ``rst_n`` was released asynchronously into the settle counter and the state flops.
      - corrupts the settle time
@@ -274,8 +277,9 @@ and a second reviewer added R39 to R43.
    * - R36
      - The threshold pin was read from a drifting start.
      - threshold off by 6%
-     - Not changed yet: the channel is not ready within the benches' wait (R38).
-     - ``signoff/pending`` (``threshold_pin``).
+     - The pin is set once from the typical gain 300 µs after reset, vref − 22.1 mV for 500 e⁻ at
+       44.2 µV/e⁻. The channel is not fully ready by then (R38).
+     - pulse bench at typ (``gain_uv_per_e``).
    * - R37
      - The held sink drifted up to 369.5 pA/s.
      - degrades the baseline at rate
