@@ -80,7 +80,12 @@ XMBYP bypass bypass_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 XMBYN bypass bypass_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * estimated wire loads
+* The timer's gates carry them too, since their slow crossing stopped the solver without.
 CWG2 vg2 vss 10f
 CWG3 vg3 vss 10f
 CWCS vcs vss 20f
+CWtwait twait vss 10f
+CWnnor nnor vss 10f
+CWbypass_b bypass_b vss 10f
+CWbypass bypass vss 10f
 .ends csa_bias
