@@ -22,42 +22,42 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 The CSA core is drawn (`layout/csa_core.py`), and every bench simulates its extraction, with the other
 blocks as schematics. There is no model yet. Every bench starts the channel in reset, with no nodeset,
 guess list or `.option rshunt`, and waits 300 µs after the release before its stimulus. Each figure
-below comes from `signoff run signoff/algflip.toml` at commit a451fb1 (48 minutes on 8 cores), which
-ended SIGNOFF OPEN: every row that is not met stands in `signoff/pending` with its reason, and the
-planted preset fault was caught. `signoff/csa_core.toml` ended SIGNOFF PASS at the same commit. At
-slow_cold the chain and train benches stop with "timestep too small" 10.5 µs after reset, so their
-rows have no figure there (`solver_stops`).
+below comes from `signoff run signoff/algflip.toml` at commit 8815cf5 (49 minutes on 8 cores, 234
+CPU-minutes of bench runs). Its only failures besides the open rows were three rows of
+`signoff/pending` that are now met and have been removed since, so with this list it ends
+SIGNOFF OPEN, and the planted preset fault was caught. `signoff/csa_core.toml` ended SIGNOFF PASS at
+commit 15a1d69 (core_jump 0.270 to 0.686 mV, flip-line fault caught at all four corners).
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | count_typical, hits of 30 | 30 | 30 | | | | met |
-| count, hits of 30 | 30 | 30 | no figure | 30 | 30 | open |
-| power, mW | ≤ 1.7 | 0.839 | | | | met |
-| pileup, 20th peak against the first, % | ≤ 5 | 10.16 | no figure | 12.32 | 11.48 | open |
-| peaking, µs | 0.8 to 1.25 | 1.005 | 1.229 | 1.233 | 0.806 | met |
-| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 138.8 | 143.6 | 160.0 | 126.2 | open |
-| jump, mV | ≤ 2 | 0.564 | 0.528 | 0.275 | 0.363 | met |
-| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 11 | 20 | 20 | open |
-| pm_csa, deg | ≥ 60 | 98.3 | 97.3 | 98.0 | 97.9 | met |
-| pm_servo at 50 pA, deg | ≥ 45 | 73.2 | 56.1 | 66.4 | 77.5 | met |
-| pm_blr, deg | ≥ 45 | 113.3 | 95.0 | 97.5 | no crossover | open |
-| pm_shaper, deg | ≥ 60 | 64.1 | 67.4 | 64.8 | 62.7 | met |
-| startup, µs | ≤ 20 | 5.75 | 9.35 | 6.85 | 4.70 | met |
+| count, hits of 30 | 30 | 30 | 30 | 30 | 30 | met |
+| power, mW | ≤ 1.7 | 0.838 | | | | met |
+| pileup, 20th peak against the first, % | ≤ 5 | 2.64 | 3.32 | 5.99 | 0.19 | open |
+| peaking, µs | 0.8 to 1.25 | 1.006 | 1.236 | 1.241 | 0.805 | met |
+| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 147.3 | 151.8 | 169.3 | 130.3 | open |
+| jump, mV | ≤ 2 | 0.692 | 0.536 | 0.271 | 0.486 | met |
+| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 10 | 20 | 20 | open |
+| pm_csa, deg | ≥ 60 | 102.5 | 98.3 | 101.7 | 102.5 | met |
+| pm_servo at 50 pA, deg | ≥ 45 | 73.3 | 56.2 | 66.5 | 77.8 | met |
+| pm_blr, deg | ≥ 45 | 86.6 | 87.2 | 87.2 | 86.4 | met |
+| pm_shaper, deg | ≥ 60 | 67.9 | 72.9 | 68.8 | 66.7 | met |
+| startup, µs | ≤ 20 | 5.78 | 8.22 | 6.87 | 4.72 | met |
 
-At slow_cold 3 of the 20 jump mismatch samples give 3.11 to 5.50 mV, 5 have not settled 300 µs after
-reset, and one stops; the worst of the other corners is 1.34 mV (typ).
+At slow_cold 4 of the 20 jump mismatch samples give 3.08 to 5.50 mV, 5 have not settled 300 µs after
+reset, and one stops; the worst of the other corners is 1.52 mV (typ).
 
 The project adds rows of its own in `signoff/algflip.toml`:
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| ready, µs from the release of reset | ≤ 50 | not settled by 400 | not settled | not settled | 219.9 | open |
-| preset_margin, out above vth after reset, mV | ≥ 0 | 36.9 | 27.7 | 27.4 | 45.5 | met |
-| pm_servo_range, servo margin over 0 to 1 nA and both modes, deg | ≥ 45 | 41.2 | no figure | 52.8 | 32.2 | open |
-| train_count, hits of 24 | 24 | 24 | no figure | 24 | 24 | open |
-| train_spread, peak spread of the random train, % rms | ≤ 0.5 | 4.48 | no figure | 5.99 | 5.95 | open |
-| recovery, out back within 1 mV from an empty coupling capacitor, µs | ≤ 5 | no figure | no figure | no figure | 50.9 | open |
-| hold_drift, drift of the held sink, pA/s | ≤ 5 | 4.11 | 1.13 | 1.31 | 15.2 | open |
+| ready, µs from the release of reset | ≤ 50 | not settled by 400 | not settled | not settled | not settled | open |
+| preset_margin, out above vth after reset, mV | ≥ 0 | 39.4 | 30.5 | 28.9 | 47.7 | met |
+| pm_servo_range, servo margin over 0 to 1 nA and both modes, deg | ≥ 45 | 43.5 | no figure | 54.7 | 34.8 | open |
+| train_count, hits of 24 | 24 | 24 | 24 | 24 | 24 | met |
+| train_spread, peak spread of the random train, % rms | ≤ 0.5 | 1.51 | 2.39 | 3.26 | 1.24 | open |
+| recovery, out back within 1 mV from an empty coupling capacitor, µs | ≤ 5 | no figure | no figure | no figure | no figure | open |
+| hold_drift, drift of the held sink, pA/s | ≤ 5 | 4.06 | 1.13 | 1.31 | 15.3 | open |
 
 The drawn core passes the kit's KLayout DRC and LVS against its schematic (18 devices and 15 ports) in
 `signoff/csa_core.toml`, on 4,150 µm². The design notes give its parasitics. ngspice has no periodic
