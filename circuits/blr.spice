@@ -69,7 +69,12 @@ XMsense_mirror sense load vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.7p ad=0.7p ps
 
 * gain stage, high while out is near vbl
 XMgain_p flag sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
-XMgain_n flag ib_blr vss vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+XMgain_n flag ib_blr gain_foot vss sg13_lv_nmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.5u pd=1.5u
+* held high while settling
+* The tie holds out then, and out drifting slowly across the sensor's 4 mV
+* left flag, busy and enable half-way for hundreds of ns.
+XMgain_run    gain_foot settle_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XMgain_settle flag      settle_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * Let a busy state that lasts beyond about 20 us enable the transconductor.
 * Without it a baseline that starts or drifts 4 mV low would stay there.
