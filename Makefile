@@ -4,11 +4,13 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typ test tests signoff layout clean
+.PHONY: all typ test tests signoff layout plots clean
 
 all: typ
 
 include rtl/build.mk
+include flow/flow.mk
+include model/records.mk
 
 # Draw the CSA core with the kit's PCells
 layout: build/gds/csa_core.gds
@@ -40,6 +42,14 @@ tests: build/sequencer.vvp
 
 signoff: build/sequencer.vvp build/gds/csa_core.gds
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# Draw the datasheet plots from the last signoff run
+plots: build/plot-venv/bin/python
+	build/plot-venv/bin/python doc/plots.py
+
+build/plot-venv/bin/python:
+	python3 -m venv build/plot-venv
+	build/plot-venv/bin/pip install --quiet matplotlib numpy
 
 clean:
 	rm -rf build

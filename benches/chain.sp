@@ -56,6 +56,9 @@ save v(dvdd) v(vdd_board) v(dvdd_board) v(out) v(hit) v(in) v(vref) v(xdut.xcore
 tran 10n 366u 0 50n
 let thr = 0.5*v(dvdd)[0]
 
+* keep the train for the datasheet plot
+wrdata chain_out.data v(out) v(vref) v(xdut.disc)
+
 * measure the baseline before the train
 meas tran base avg v(out) from=304u to=305.9u
 meas tran shp_base avg v(xdut.xcore.shp_out) from=304u to=305.9u

@@ -73,6 +73,9 @@ Lkeep_ref keep_ref xdut.xcsabias.vref1f 1u
 tran 10n 306u 0 100n
 let t0 = 301e-6
 
+* keep the pulse for the datasheet plot
+wrdata pulse_out.data v(out) v(xdut.shp_out) v(xdut.csa_out)
+
 * check that the channel is ready before the hit
 let gap = v(xdut.csa_out) - v(in)
 meas tran gap_a avg gap from=295u to=297u
