@@ -47,7 +47,7 @@ def pulse():
         ax.plot((time[keep] - HIT_PULSE) * 1e6, (out[keep] - base) * 1e3, color=COLOURS[corner], label=corner)
     ax.set_xlabel("time after the hit (us)")
     ax.set_ylabel("out - baseline (mV)")
-    ax.set_title("2,200 e- hit, pulse bench, schematic and extracted core")
+    ax.set_title("2,200 e- hit, control lines static (no flip or clamp)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

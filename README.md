@@ -19,50 +19,55 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 
 ## Results
 
-The CSA core is drawn (`layout/csa_core.py`), and every bench simulates its extraction, with the other
-blocks as schematics. There is no model yet. Every bench starts the channel in reset, with no nodeset,
-guess list or `.option rshunt`, and waits 300 µs after the release before its stimulus. Each figure
-below comes from `signoff run signoff/algflip.toml` at commit 8815cf5 (49 minutes on 8 cores, 234
-CPU-minutes of bench runs). Its only failures besides the open rows were three rows of
-`signoff/pending` that are now met and have been removed since, so with this list it ends
-SIGNOFF OPEN, and the planted preset fault was caught. `signoff/csa_core.toml` ended SIGNOFF PASS at
-commit 15a1d69 (core_jump 0.270 to 0.686 mV, flip-line fault caught at all four corners).
+`doc/datasheet.rst` is the user guide for placing the channel, with every row at each corner, the
+noise by block, the sequencer's timing and the known limits. Each figure below comes from the CI run
+at commit e740b80 (`.ci/run` on a clean clone, 60.5 minutes on 8 cores): `signoff/algflip.toml` ended
+SIGNOFF OPEN, every failure being listed in `signoff/pending`, and `signoff/csa_core.toml` ended
+SIGNOFF PASS (DRC and LVS clean, core_jump met at every corner). Every bench starts the channel in
+reset and waits 300 µs after the release before its stimulus. Transistor rows simulate every block as
+a schematic with estimated wire loads and the CSA core extracted from its layout. All four planted
+faults were caught.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | count_typical, hits of 30 | 30 | 30 | | | | met |
 | count, hits of 30 | 30 | 30 | 30 | 30 | 30 | met |
 | power, mW | ≤ 1.7 | 0.838 | | | | met |
-| pileup, 20th peak against the first, % | ≤ 5 | 2.64 | 3.32 | 5.99 | 0.19 | open |
-| peaking, µs | 0.8 to 1.25 | 1.006 | 1.236 | 1.241 | 0.805 | met |
-| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 147.3 | 151.8 | 169.3 | 130.3 | open |
-| jump, mV | ≤ 2 | 0.692 | 0.536 | 0.271 | 0.486 | met |
-| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 10 | 20 | 20 | open |
+| pileup, 20th peak against the first, % | ≤ 5 | 2.63 | 3.31 | 5.99 | 0.18 | open |
+| peaking, µs | 0.8 to 1.25 | 1.006 | 1.237 | 1.241 | 0.805 | met |
+| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 147.4 | 152.0 | 169.5 | 130.4 | open |
+| jump, mV | ≤ 2 | 0.694 | 0.538 | 0.271 | 0.487 | met |
+| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 11 | 20 | 20 | open |
 | pm_csa, deg | ≥ 60 | 102.5 | 98.3 | 101.7 | 102.5 | met |
 | pm_servo at 50 pA, deg | ≥ 45 | 73.3 | 56.2 | 66.5 | 77.8 | met |
 | pm_blr, deg | ≥ 45 | 86.6 | 87.2 | 87.2 | 86.4 | met |
-| pm_shaper, deg | ≥ 60 | 67.9 | 72.9 | 68.8 | 66.7 | met |
+| pm_shaper, deg | ≥ 60 | 67.9 | 72.9 | 68.9 | 66.7 | met |
 | startup, µs | ≤ 20 | 5.78 | 8.22 | 6.87 | 4.72 | met |
+| model, the model's shaper peak against the transistors', % | ≤ 5 | 1.09 | 1.24 | 0.52 | 2.70 | met |
+| logic_failures, logic_checks, logic_reset | 0, ≥ 1, 0 | 0, 5,970, 0 | | | | met |
+| flow_violations | 0 | 0 | | | | met |
+| setup and hold slack at the slow corner, ns | ≥ 0 | 1.447, 0.357 | | | | met |
+| setup and hold slack at the fast corner, ns | ≥ 0 | 1.777, 0.122 | | | | met |
 
-At slow_cold 4 of the 20 jump mismatch samples give 3.08 to 5.50 mV, 5 have not settled 300 µs after
-reset, and one stops; the worst of the other corners is 1.52 mV (typ).
+At slow_cold 4 of the 20 jump mismatch samples give 3.09 to 5.50 mV and 5 have not settled 300 µs
+after reset; the worst of the other corners is 1.52 mV (typ).
 
 The project adds rows of its own in `signoff/algflip.toml`:
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| ready, µs from the release of reset | ≤ 50 | not settled by 400 | not settled | not settled | not settled | open |
-| preset_margin, out above vth after reset, mV | ≥ 0 | 39.4 | 30.5 | 28.9 | 47.7 | met |
-| pm_servo_range, servo margin over 0 to 1 nA and both modes, deg | ≥ 45 | 43.5 | no figure | 54.7 | 34.8 | open |
+| ready, µs from the release of reset | ≤ 50 | no figure | no figure | no figure | no figure | open |
+| preset_margin, out above vth after reset, mV | ≥ 0 | 38.3 | 30.2 | 28.7 | 47.7 | met |
+| pm_servo_range, servo margin over 0 to 1 nA and both modes, deg | ≥ 45 | 43.5 | no figure | 54.7 | 34.9 | open |
 | train_count, hits of 24 | 24 | 24 | 24 | 24 | 24 | met |
-| train_spread, peak spread of the random train, % rms | ≤ 0.5 | 1.51 | 2.39 | 3.26 | 1.24 | open |
+| train_spread, peak spread of the random train, % rms | ≤ 0.5 | 1.51 | 2.45 | 3.24 | 1.25 | open |
 | recovery, out back within 1 mV from an empty coupling capacitor, µs | ≤ 5 | no figure | no figure | no figure | no figure | open |
 | hold_drift, drift of the held sink, pA/s | ≤ 5 | 4.06 | 1.13 | 1.31 | 15.3 | open |
+| model_tau, the shaper's τ as the model takes it from block runs, ns | 285 to 545 | 397.5 | 470.2 | 481.9 | 324.4 | met |
 
-The drawn core passes the kit's KLayout DRC and LVS against its schematic (18 devices and 15 ports) in
-`signoff/csa_core.toml`, on 4,150 µm². The design notes give its parasitics. ngspice has no periodic
-noise analysis, so the ENC is an estimate from `.noise` of the held counting state, with the control
-lines static, to which the pulse bench adds the noise that the clamp release samples.
+ngspice has no periodic noise analysis, so the ENC is an estimate from `.noise` of the held counting
+state, with the control lines static, to which the pulse bench adds the noise that the clamp release
+samples.
 
 ## Pins
 
@@ -86,15 +91,17 @@ lines static, to which the pulse bench adds the noise that the clamp release sam
 | `circuits/` | one subcircuit per block (`bias`, `csa_core`, `csa_bias`, `csa_servo`, `pzc`, `shaper`, `blr`, `disc`) and `channel.spice`, the top level with the kit cells and the co-simulated sequencer |
 | `layout/` | `csa_core.py`, which draws the CSA core with the kit's PCells, and `csa_core_png.py`, which draws `doc/csa_core_layout.png` from it |
 | `rtl/` | `sequencer.sv`, its d_cosim top and its build rule |
-| `benches/` | the ngspice decks that sign-off runs (`pulse`, `chain`, `train`, `jump`, `loops`, `startup`, `ready`, `hold`, `preset`, `recovery`), `train.py`, which writes `train.sp` with its fixed-seed hit list, their two post scripts and the strip model |
+| `model/` | `channel_model.sv`, the real-number model of the channel for chip simulations, its testbenches, and the two long records (`records.mk`, `records.py`) |
+| `flow/` | `run.sh`, which takes the sequencer through the stock OpenROAD flow for ihp-sg13g2 and times it at the slow and fast corners, with its design configuration and constraints |
+| `benches/` | the ngspice decks that sign-off runs (`pulse`, `chain`, `train`, `jump`, `loops`, `startup`, `ready`, `hold`, `preset`, `recovery`), `train.py`, which writes `train.sp` with its fixed-seed hit list, their two post scripts and the strip model; the command benches `model.py` (block runs, then the model against the transistors) and `logic.sh` (the sequencer's self-checking bench and reset test in Icarus) |
 | `signoff/` | the sign-off configurations (`algflip.toml` for the channel, `csa_core.toml` for the drawn core), the locked limits and the list of open items |
 | `tests/` | the project's own tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design notes and the design review table |
+| `doc/` | the datasheet (`datasheet.rst`) with its plots and `plots.py`, which draws them, the model's records (`records/`), design notes and the design review table |
 
 ## Using it
 
 You need `signoff`, the project's sign-off tool, with ngspice 45 (with its Icarus shim for `d_cosim`),
-Icarus Verilog, Yosys, the ihp-sg13g2 kit under `$PDK_ROOT`, and a Python with KLayout's module in
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the ihp-sg13g2 kit under `$PDK_ROOT`, and a Python with KLayout's module in
 `$PYTHON_EXE`, which draws the CSA core. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
@@ -105,5 +112,8 @@ Icarus Verilog, Yosys, the ihp-sg13g2 kit under `$PDK_ROOT`, and a Python with K
 | `make layout` | draws the CSA core into `build/gds/csa_core.gds` |
 | `make test` | runs the project's tests (`tests/run`), then `signoff run` on each configuration in `signoff/` |
 | `signoff sim signoff/algflip.toml BENCH --corner typ` | runs one bench at one corner while you design |
+| `make flow` | runs the sequencer through the stock OpenROAD flow into `build/flow` and prints its violations and slacks |
+| `make record-rate`, `make record-reset` | the model's records too long for CI, written to `doc/records/` from the model bench's last runs (failures too) |
+| `make plots` | draws the datasheet's curves from the last `signoff run` (it installs matplotlib into `build/plot-venv` from PyPI) |
 
 `.ci/run` installs what CI needs, calls `make test` and prints `signoff/pending`.
