@@ -17,7 +17,7 @@ status=0
 # Compile both benches
 for bench in sequencer_model_tb reset_tb; do
   echo "compiling $bench"
-  if ! iverilog -g2012 -s "$bench" -o "$work/$bench.vvp" "benches/logic/$bench.sv" "${sources[@]}" \
+  if ! iverilog -g2012 -I benches/logic -s "$bench" -o "$work/$bench.vvp" "benches/logic/$bench.sv" "${sources[@]}" \
       >"$work/$bench.compile.log" 2>&1; then
     cat "$work/$bench.compile.log"
     echo "logic: $bench does not compile"

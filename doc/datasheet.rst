@@ -130,7 +130,8 @@ Reset and start
 ---------------
 
 Hold ``rst_n`` low for at least 6 µs after the supplies are up, so that the servo's preset reaches
-its level from an empty capacitor. In reset both flip phases are on, which ties ``csa_out`` to
+its level from an empty capacitor (2.9 to 5.5 µs over the corners in transients of the channel from
+a 1 µs supply ramp, "Preset from power-up" in ``doc/design_notes.rst``). In reset both flip phases are on, which ties ``csa_out`` to
 ``in``, the restorer's coupling capacitor is shorted and the amplifier's bias filters are bypassed.
 The sequencer releases its flops through a two-stage synchroniser. It then keeps ``settle`` high
 for 1,200 clock cycles (30 µs), during which the servo runs in its fast mode, ``out`` is tied to
@@ -140,7 +141,8 @@ for 1,200 clock cycles (30 µs), during which the servo runs in its fast mode, `
 Setting the threshold
 ---------------------
 
-Set ``vth`` from ``vref`` with your DAC. The channel's gain at typ is 44.1 µV/e⁻ at ``out``, so the
+Set ``vth`` from ``vref`` with your DAC. The channel's gain at typ is 44.1 µV/e⁻ at ``out`` (pulse
+bench on transistors with the extracted core, CI run at commit e740b80), so the
 500 e⁻ threshold is ``vref`` − 22.1 mV, the value every bench uses. The gain is untrimmed and moves
 with the corner (table below), so the same voltage is 500 e⁻ only at typ. The discriminator has
 about 3 mV of hysteresis.

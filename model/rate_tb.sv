@@ -35,16 +35,7 @@ module rate_tb;
   real csa_highest = 0.0;
   longint state;
 
-  sequencer core (.*);
-  channel_model channel (.*);
-
-  always #(PERIOD / 2) clk = !clk;
-
-  // Draw a uniform number in (0, 1]
-  function automatic real uniform();
-    state = (state * 64'd6364136223846793005 + 64'd1442695040888963407);
-    return (real'(state[62:32]) + 1.0) / 2147483648.0;
-  endfunction
+  `include "record_harness.svh"
 
   // Reset, settle, then the beam
   initial begin

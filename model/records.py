@@ -55,7 +55,7 @@ def corner_parameters(corner):
 def compile_bench(name):
     WORK.mkdir(parents=True, exist_ok=True)
     target = WORK / f"{name}.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", name, "-o", str(target), str(ROOT / "model" / f"{name}.sv"),
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-s", name, "-o", str(target), str(ROOT / "model" / f"{name}.sv"),
                            str(ROOT / "model" / "channel_model.sv"), str(ROOT / "rtl" / "sequencer.sv")],
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -81,6 +81,24 @@ def commit():
 
 def cell(found, name, digits=2):
     return f"{found[name]:.{digits}f}" if name in found else "none"
+
+
+def write_record(name, text, sources, problems):
+    """Append the sources and failures, then write and print the record."""
+    text = text + [
+        "## Sources",
+        "",
+        *[f"- {line}" for line in sources],
+        "",
+        "## Failures",
+        "",
+        *([f"- {line}" for line in problems] or ["None."]),
+        "",
+    ]
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    (RECORDS / name).write_text("\n".join(text))
+    print("\n".join(text))
+    return not problems
 
 
 def rate():
@@ -125,19 +143,8 @@ def rate():
         "peak spread is the rms spread of the pulse at `out` over its charge, for isolated hits. Only missed",
         "isolated hits and counts without a hit are failures here, since no limit holds the walk or the spread.",
         "",
-        "## Sources",
-        "",
-        *[f"- {line}" for line in sources],
-        "",
-        "## Failures",
-        "",
-        *([f"- {line}" for line in problems] or ["None."]),
-        "",
     ]
-    RECORDS.mkdir(parents=True, exist_ok=True)
-    (RECORDS / "rate.md").write_text("\n".join(text))
-    print("\n".join(text))
-    return not problems
+    return write_record("rate.md", text, sources, problems)
 
 
 def reset():
@@ -212,19 +219,8 @@ def reset():
         "The sequencer reports no hit for 300 us after each release, so every isolated hit of that time counts as",
         "missed here.",
         "",
-        "## Sources",
-        "",
-        *[f"- {line}" for line in sources],
-        "",
-        "## Failures",
-        "",
-        *([f"- {line}" for line in problems] or ["None."]),
-        "",
     ]
-    RECORDS.mkdir(parents=True, exist_ok=True)
-    (RECORDS / "reset.md").write_text("\n".join(text))
-    print("\n".join(text))
-    return not problems
+    return write_record("reset.md", text, sources, problems)
 
 
 if __name__ == "__main__":

@@ -33,16 +33,7 @@ module reset_tb;
   real csa_highest = 0.0;
   longint state;
 
-  sequencer core (.*);
-  channel_model channel (.*);
-
-  always #(PERIOD / 2) clk = !clk;
-
-  // Draw a uniform number in (0, 1]
-  function automatic real uniform();
-    state = (state * 64'd6364136223846793005 + 64'd1442695040888963407);
-    return (real'(state[62:32]) + 1.0) / 2147483648.0;
-  endfunction
+  `include "record_harness.svh"
 
   // Poisson hits of 1,100 to 2,760 e- while the beam is on
   initial begin

@@ -29,20 +29,7 @@ module reset_tb;
 
   assign lines = {hold, clamp, flip_p1, flip_p2, servo_hold, hit, settle};
 
-  // Clock
-  initial begin
-    #(FIRST_EDGE);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD / 2);
-      clk = 1'b0;
-      #(PERIOD / 2);
-    end
-  end
-
-  function automatic real uniform(input real low, input real high);
-    return low + (high - low) * ({$random(seed)} % 1000003) / 1000003.0;
-  endfunction
+  `include "bench_clock.svh"
 
   // Mark every output that is X or Z
   task automatic sample();
