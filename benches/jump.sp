@@ -5,11 +5,17 @@ algflip jump: CSA baseline after a flip, both directions
 
 .param qe=1.602176634e-19
 .param ihit={2200*qe/10n}
-.param trelease=1u tfast=30u t0=300u
 
-* supplies
-Vvdd vdd 0 {vdd}
-Vdvdd dvdd 0 {dvdd}
+* shortest power-up reset, then the settle count
+* The supplies ramp from zero in 1 us and rst_n rises 100 us after they are up, so every
+* reference starts from where the ramp and the power-up kick left it, as on the chip.
+.param tramp=1u reset_time=100u tfast=30u
+.param trelease={tramp+reset_time} t0={trelease+299u}
+.csparam t0={t0}
+
+* supplies from zero
+Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 
 * strip and two hits, 1 us and 4.5 us after t0
 xstrip in 0 strip
@@ -20,7 +26,7 @@ Ihit 0 in pwl(0 0 {t0+1u} 0 {t0+1.001u} {ihit} {t0+1.010u} {ihit} {t0+1.011u} 0
 xdut in out vref vth disc ctl_p1_b ctl_p2 ctl_clamp ctl_hold ctl_servo_hold ctl_settle ctl_rst_n vdd dvdd 0 channel_core
 
 * reset until trelease and the settle line for tfast, as the sequencer drives them
-Vsettle settle_src 0 pwl(0 {dvdd} {trelease+tfast} {dvdd} {trelease+tfast+2n} 0)
+Vsettle settle_src 0 pwl(0 0 {tramp} {dvdd} {trelease+tfast} {dvdd} {trelease+tfast+2n} 0)
 Rsettle settle_src ctl_settle 1k
 Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {dvdd})
 Rrst rst_src ctl_rst_n 1k
@@ -55,7 +61,8 @@ Cload out 0 0.5p
 
 .control
 save v(xdut.csa_out) v(in)
-tran 5n 307.2u 0 50n
+let run_end = t0 + 7.2e-6
+tran 5n $&run_end 0 50n
 
 * preset sentinels so that a failed measurement cannot leave a stale value
 let before1 = 1e6
@@ -67,19 +74,35 @@ let hit2 = 1e6
 
 * check that the channel is ready before the first hit
 let gap = v(xdut.csa_out) - v(in)
-meas tran gap_a avg gap from=295u to=297u
-meas tran gap_b avg gap from=298.5u to=300.5u
+let from_a = t0 - 5e-6
+let to_a = t0 - 3e-6
+let from_b = t0 - 1.5e-6
+let to_b = t0 + 0.5e-6
+meas tran gap_a avg gap from=$&from_a to=$&to_a
+meas tran gap_b avg gap from=$&from_b to=$&to_b
 let start_drift_mv = (gap_b - gap_a)*1e3
 let start_mv = gap_b*1e3
 print start_mv start_drift_mv
 
 * measure the baseline before each hit and after each flip
-meas tran before1 avg v(xdut.csa_out) from=300.7u to=300.95u
-meas tran after1 avg v(xdut.csa_out) from=303u to=303.5u
-meas tran before2 avg v(xdut.csa_out) from=304.2u to=304.45u
-meas tran after2 avg v(xdut.csa_out) from=306.5u to=307u
-meas tran hit1 min v(xdut.csa_out) from=301.5u to=302.2u
-meas tran hit2 min v(xdut.csa_out) from=305u to=305.7u
+let b1_from = t0 + 0.7e-6
+let b1_to = t0 + 0.95e-6
+let a1_from = t0 + 3e-6
+let a1_to = t0 + 3.5e-6
+let b2_from = t0 + 4.2e-6
+let b2_to = t0 + 4.45e-6
+let a2_from = t0 + 6.5e-6
+let a2_to = t0 + 7e-6
+let h1_from = t0 + 1.5e-6
+let h1_to = t0 + 2.2e-6
+let h2_from = t0 + 5e-6
+let h2_to = t0 + 5.7e-6
+meas tran before1 avg v(xdut.csa_out) from=$&b1_from to=$&b1_to
+meas tran after1 avg v(xdut.csa_out) from=$&a1_from to=$&a1_to
+meas tran before2 avg v(xdut.csa_out) from=$&b2_from to=$&b2_to
+meas tran after2 avg v(xdut.csa_out) from=$&a2_from to=$&a2_to
+meas tran hit1 min v(xdut.csa_out) from=$&h1_from to=$&h1_to
+meas tran hit2 min v(xdut.csa_out) from=$&h2_from to=$&h2_to
 
 * report both jumps and the worse magnitude
 * A hit that does not move csa_out by about Q/Cf, or a channel still settling, gives no figure.

@@ -4,8 +4,9 @@ algflip preset: the shaper after a power-up reset, from the servo's preset
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * shortest power-up reset, from the supplies' start
-* The preset comes within 2 mV of its level 2.9 to 5.5 us after the supplies start.
-.param reset_time=6u
+* The preset itself comes within 2 mV of its level 2.9 to 5.5 us after the supplies start, and
+* the slow references within 100 us.
+.param reset_time=101u
 .csparam reset_end={reset_time}
 
 * supplies ramped from zero, so the servo capacitor starts at 0 V

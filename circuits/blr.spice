@@ -50,6 +50,14 @@ XMota_out drive  out tail vss sg13_lv_nmos w=1u l=60u ng=1 as=0.34p ad=0.34p ps=
 XMota_diode  mirror mirror vdd vdd sg13_lv_pmos w=2u l=60u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
 XMota_mirror drive  mirror vdd vdd sg13_lv_pmos w=1.94u l=60u ng=1 as=0.7p ad=0.7p ps=4.6u pd=4.6u
 
+* power-up kick
+* The supply ramp leaves the mirror gate near vdd, from where 0.9 nA needs about 250 us. For a
+* few us after the bias starts, kick pulls it below its level, and the diode then settles it
+* from below. Only the ramp starts the kick, and it acts only in reset.
+XCkick kick vdd cap_cmim w=18u l=18u
+XMkick_sink kick ib_blr vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMkick mirror kick rst_b vss sg13_lv_nmos w=0.15u l=100u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * steer the output to out or to vbl
 * The pair and its mirror run through every hit, and only the output current is switched. With the
 * tail switched instead, the mirror's slow gate kept driving about 1 nA into out while the tail
@@ -106,4 +114,5 @@ CWenable enable vss 10f
 CWenable_b enable_b vss 10f
 CWsense sense vss 10f
 CWdrive drive vss 10f
+CWkick kick vss 5f
 .ends blr

@@ -30,6 +30,14 @@ XMNR0 nr nr vss vss sg13_lv_nmos w=50u l=4u ng=50 as=9.8p ad=9.5p ps=71.6u pd=69
 XMNR1 vrf nr vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR vrf vrf vrep vdd sg13_lv_pmos w=27u l=2u ng=180 as=5.175p ad=5.13p ps=96.3u pd=95.4u
 
+* power-up kick
+* The supply ramp leaves vrf near vdd, from where its 1 nA sink needs about 120 us. For a few
+* us after the bias starts, kick pulls vrf below its level, and the replica then settles it
+* from below. Only the ramp starts the kick, and it acts only in reset.
+XCKICK kick vdd cap_cmim w=18u l=18u
+XMKS kick ib_servo vss vss sg13_lv_nmos w=0.15u l=15u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKV vrf kick rst_b vss sg13_lv_nmos w=0.15u l=20u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * sense pair on in and csa_out
 * 60 um2 per device for about 0.3 mV offset sigma at about 12 nA per side.
 * L = 2 um keeps the channel quasi-static in the shaper's band, where a 20 um
@@ -70,6 +78,13 @@ XFCN cb settle vdd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 XMKA ka vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKAP ka settle_b xa vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XKAD ka settle_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* keeper kick
+* After power-up the slow mirror would charge from 0 V on the keeper for about 200 us, so
+* kick_b feeds the keeper node for a few us in reset, again from the ramp alone.
+XCKICKB kick_b vss cap_cmim w=18u l=18u
+XMKP kick_b vbp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKF ka kick_b rst vdd sg13_lv_pmos w=0.15u l=8u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * fast mirrors, 1 um2 diodes for poles near 1 MHz at 12 nA
 XMAF af af vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -205,4 +220,6 @@ CWG sink_g vss 5f
 CWH servo_hold vss 5f
 CWHB servo_hold_b vss 5f
 CWS sw vss 2f
+CWK kick vss 5f
+CWKB kick_b vss 5f
 .ends csa_servo
