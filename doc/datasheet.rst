@@ -119,7 +119,13 @@ Operating conditions
    * - Clock
      - 40 MHz
      -
-   * - Power-up reset
+   * - Supply ramp at power-up
+     - at most 10 µs
+     - 1 µs
+   * - Power-up reset, after the supplies are up
+     - at least 100 µs
+     -
+   * - Any later reset
      - at least 6 µs
      -
 
@@ -129,10 +135,20 @@ reaches ``csa_out`` about 38 times larger, so 40 µV of vdd noise reads as 500 e
 Reset and start
 ---------------
 
-Hold ``rst_n`` low for at least 6 µs after the supplies are up, so that the servo's preset reaches
-its level from an empty capacitor (2.9 to 5.5 µs over the corners in transients of the channel from
-a 1 µs supply ramp, "Preset from power-up" in ``doc/design_notes.rst``). In reset both flip phases are on, which ties ``csa_out`` to
-``in``, the restorer's coupling capacitor is shorted and the amplifier's bias filters are bypassed.
+Ramp vdd and dvdd with ``rst_n`` low, and hold it low for at least 100 µs after they are up. The
+ramp starts a kick of 5 to 10 µs that pulls the three slowest nodes past their levels, to the side
+from which each settles fast: ``vrf``, the gate reference of the amplifier's MOS feedback and
+pole-zero resistors, and the mirrors of the servo and of the restorer. Without it they would need
+120 to 250 µs at slow_cold. After the 100 µs each is within 3 mV of its level, and the servo's
+preset is in place, at every corner (transients of the channel from a 1 µs ramp, "Power-up start
+of the slow references" in ``doc/design_notes.rst``). The kick needs a fast ramp. A 10 µs ramp was
+run at slow_cold and fast_cold only, where each node came within 4.8 mV, and after a 100 µs ramp
+the servo's preset was still 95 mV short. Only a ramp starts the kick, so a later reset needs just
+the 6 µs that the preset takes from an empty capacitor (run at slow_cold and typ, as the design
+notes say).
+
+In reset both flip phases are on, which ties ``csa_out`` to ``in``, the restorer's coupling
+capacitor is shorted and the amplifier's bias filters are bypassed.
 The sequencer releases its flops through a two-stage synchroniser. It then keeps ``settle`` high
 for 1,200 clock cycles (30 µs), during which the servo runs in its fast mode, ``out`` is tied to
 ``vref`` through 1 MΩ and the discriminator output is held low. It reports no hit for 12,000 cycles
@@ -193,7 +209,11 @@ Results
 
 Every figure below comes from the CI run at commit e740b80 (``.ci/run`` on a clean clone, 60.5 minutes on 8 cores),
 which ended SIGNOFF OPEN for ``signoff/algflip.toml`` with every failure listed in
-``signoff/pending``, and SIGNOFF PASS for ``signoff/csa_core.toml``. "Transistors" means every
+``signoff/pending``, and SIGNOFF PASS for ``signoff/csa_core.toml``. The jump, jump_mismatch and
+preset_margin rows come instead from ``signoff sim signoff/algflip.toml jump`` and ``preset`` at
+every corner at commit b863cc1, which added the power-up kick and starts both benches from a 1 µs
+supply ramp with the 100 µs power-up reset. The kick acts only in reset, and the other rows were
+not run again for this table. "Transistors" means every
 analog block as a schematic with estimated wire loads and the CSA core extracted from its layout.
 The corners are typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, 0 and 70 °C, passives
 worst case) and fast_cold (ff, 1.32 V, 0 °C, passives best case). "none" means the bench gave no
@@ -227,18 +247,18 @@ figure at that corner.
      - 0.18
      - transistors
      - open
-   * - jump, mV
+   * - jump, mV, first flips after the power-up reset
      - ≤ 2
-     - 0.694
-     - 0.538
-     - 0.271
-     - 0.487
+     - 0.687
+     - 0.313
+     - 0.270
+     - 0.479
      - transistors
      - met
    * - jump_mismatch, samples of 20 within 2 mV
      - 20
      - 20
-     - 11
+     - 14
      - 20
      - 20
      - transistors
@@ -388,10 +408,10 @@ The rows of the project's own:
      - open
    * - preset_margin, mV
      - ≥ 0
-     - 38.3
-     - 30.2
-     - 28.7
-     - 47.7
+     - 25.0
+     - 22.7
+     - 24.1
+     - 4.2
      - transistors
      - met
    * - pm_servo_range, deg
@@ -447,7 +467,10 @@ The gain at ``out`` is 44.1, 41.6, 40.9 and 47.2 µV/e⁻ at typ, slow_cold, slo
 and the idle supply power 0.845, 0.566, 0.735 and 1.014 mW (pulse bench). The drawn core
 (4,150 µm²) is clean in DRC and matches its schematic in LVS, and its own row, core_jump, is met at
 every corner. Each of the four planted faults (the preset mirror's width, a shaper resistor, the
-flip sequence, and a flip line drawn over the input) is caught by its row.
+flip sequence, and a flip line drawn over the input) is caught by its row. At commit b863cc1
+``signoff run signoff/csa_core.toml`` passed again on the new jump bench (core_jump 0.269 to
+0.683 mV, the flip-line fault 9.80 to 14.34 mV), and the preset fault read −74.8 mV at fast_cold
+(``signoff sim`` on a patched copy).
 
 Noise
 -----
@@ -581,7 +604,10 @@ These are open, and each stands in ``signoff/pending`` with its figures and the 
   beam the model still misses hits for 0.5 to 1 ms (``doc/records/reset.md``).
 * Pile-up at slow_hot is 5.99% against 5%, and the peak spread of a random train is 1.2 to 3.2%
   rms, because the release leaves the shaper a few mV below its rest level.
-* At slow_cold 9 of 20 mismatch samples miss the 2 mV jump or have not settled within 300 µs.
+* At slow_cold 6 of 20 mismatch samples miss the 2 mV jump (2.80 to 7.92 mV) or have not settled
+  within 300 µs.
+* The power-up reset assumes a supply ramp of at most 10 µs. After a slower ramp the servo's
+  preset and the slow references are not in place 100 µs later.
 * The servo's range margin is below 45° in its fast mode at 1 nA, and at slow_cold with 1 nA the
   servo loses the sink.
 * The held sink drifts 15.3 pA/s at fast_cold against 5 pA/s.

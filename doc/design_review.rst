@@ -318,6 +318,12 @@ and a second reviewer added R39 to R43.
      - blocks start-up
      - See R31.
      - preset bench from power-up, with its planted fault.
+   * - R44
+     - After a 6 µs power-up reset ``vrf`` and two nA mirrors are far off, and the first flip at
+       slow_cold jumps 3.1 mV.
+     - misses jump
+     - A kick from the supply ramp, and a 100 µs power-up reset.
+     - jump bench from a ramp.
 
 Second review of the plan
 -------------------------

@@ -24,7 +24,10 @@ noise by block, the sequencer's timing and the known limits. Each figure below c
 at commit e740b80 (`.ci/run` on a clean clone, 60.5 minutes on 8 cores): `signoff/algflip.toml` ended
 SIGNOFF OPEN, every failure being listed in `signoff/pending`, and `signoff/csa_core.toml` ended
 SIGNOFF PASS (DRC and LVS clean, core_jump met at every corner). Every bench starts the channel in
-reset and waits 300 µs after the release before its stimulus. Transistor rows simulate every block as
+reset and waits 300 µs after the release before its stimulus. The jump, jump_mismatch and
+preset_margin rows come instead from `signoff sim signoff/algflip.toml jump` and `preset` at every
+corner at commit b863cc1, which added the power-up kick and starts both benches from a 1 µs supply
+ramp with the 100 µs power-up reset; the other rows were not run again for this table. Transistor rows simulate every block as
 a schematic with estimated wire loads and the CSA core extracted from its layout. All four planted
 faults were caught.
 
@@ -36,8 +39,8 @@ faults were caught.
 | pileup, 20th peak against the first, % | ≤ 5 | 2.63 | 3.31 | 5.99 | 0.18 | open |
 | peaking, µs | 0.8 to 1.25 | 1.006 | 1.237 | 1.241 | 0.805 | met |
 | enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 147.4 | 152.0 | 169.5 | 130.4 | open |
-| jump, mV | ≤ 2 | 0.694 | 0.538 | 0.271 | 0.487 | met |
-| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 11 | 20 | 20 | open |
+| jump, mV, first flips after the power-up reset | ≤ 2 | 0.687 | 0.313 | 0.270 | 0.479 | met |
+| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 14 | 20 | 20 | open |
 | pm_csa, deg | ≥ 60 | 102.5 | 98.3 | 101.7 | 102.5 | met |
 | pm_servo at 50 pA, deg | ≥ 45 | 73.3 | 56.2 | 66.5 | 77.8 | met |
 | pm_blr, deg | ≥ 45 | 86.6 | 87.2 | 87.2 | 86.4 | met |
@@ -49,15 +52,15 @@ faults were caught.
 | setup and hold slack at the slow corner, ns | ≥ 0 | 1.447, 0.357 | | | | met |
 | setup and hold slack at the fast corner, ns | ≥ 0 | 1.777, 0.122 | | | | met |
 
-At slow_cold 4 of the 20 jump mismatch samples give 3.09 to 5.50 mV and 5 have not settled 300 µs
-after reset; the worst of the other corners is 1.52 mV (typ).
+At slow_cold 3 of the 20 jump mismatch samples give 2.80 to 7.92 mV and 3 have not settled 300 µs
+after reset; the worst of the other corners is 1.62 mV (typ).
 
 The project adds rows of its own in `signoff/algflip.toml`:
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | ready, µs from the release of reset | ≤ 50 | no figure | no figure | no figure | no figure | open |
-| preset_margin, out above vth after reset, mV | ≥ 0 | 38.3 | 30.2 | 28.7 | 47.7 | met |
+| preset_margin, out above vth after reset, mV | ≥ 0 | 25.0 | 22.7 | 24.1 | 4.2 | met |
 | pm_servo_range, servo margin over 0 to 1 nA and both modes, deg | ≥ 45 | 43.5 | no figure | 54.7 | 34.9 | open |
 | train_count, hits of 24 | 24 | 24 | 24 | 24 | 24 | met |
 | train_spread, peak spread of the random train, % rms | ≤ 0.5 | 1.51 | 2.45 | 3.24 | 1.25 | open |
@@ -79,7 +82,7 @@ samples.
 | vth | analog in | discriminator threshold, `vref` − 22.1 mV, the same voltage at every corner: 500 e⁻ at the typical 44.1 µV/e⁻ of the ready channel (pulse bench at typ, CI run at commit e740b80) |
 | hit | digital out | one clock-long pulse for each counted hit |
 | clk | digital in | 40 MHz sequencer clock |
-| rst_n | digital in | asynchronous reset, active low, at least 6 µs long at power-up so that the servo's preset reaches its level; forces every control line to its reset level (both flip phases on, clamp, holds, settle), shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; released through a two-stage synchroniser, after which `settle` stays high for 1,200 clock cycles (30 µs: servo fast mode, `out` tied to `vref` through 1 MΩ, discriminator output held low) and no hit is reported for 12,000 cycles (300 µs), while each `disc` edge is still sequenced with the servo held only through its sequence; settle with the beam off |
+| rst_n | digital in | asynchronous reset, active low; at power-up hold it low while the supplies ramp (within 10 µs) and for at least 100 µs after they are up, so that the power-up kick ends and `vrf` and the servo's and restorer's mirrors reach their levels; any later reset at least 6 µs, for the servo's preset; forces every control line to its reset level (both flip phases on, clamp, holds, settle), shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; released through a two-stage synchroniser, after which `settle` stays high for 1,200 clock cycles (30 µs: servo fast mode, `out` tied to `vref` through 1 MΩ, discriminator output held low) and no hit is reported for 12,000 cycles (300 µs), while each `disc` edge is still sequenced with the servo held only through its sequence; settle with the beam off |
 | vdd | supply | analog, 1.08 to 1.32 V |
 | dvdd | supply | sequencer and control-line drivers, at the same voltage as vdd |
 | vss | supply | ground and substrate |
