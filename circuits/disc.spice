@@ -42,4 +42,13 @@ XMinv1_p middle stage vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p
 XMrun_p  middle settle_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
 XMinv2_n disc_o middle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
 XMinv2_p disc_o middle vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* estimated wire loads
+* The hysteresis loop runs through stage, middle, disc_o and hyst. With device capacitance alone
+* its snap, as out crossed vth slowly, came faster than the solver could follow.
+CWstage stage vss 5f
+CWmiddle middle vss 5f
+CWgate gate vss 5f
+CWdisc disc_o vss 5f
+CWhyst hyst vss 5f
 .ends disc
