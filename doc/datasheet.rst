@@ -158,7 +158,7 @@ Setting the threshold
 ---------------------
 
 Set ``vth`` from ``vref`` with your DAC. The channel's gain at typ is 44.1 µV/e⁻ at ``out`` (pulse
-bench on transistors with the extracted core, CI run at commit e740b80), so the
+bench on transistors with the extracted core, CI run at commit d9b6b5b), so the
 500 e⁻ threshold is ``vref`` − 22.1 mV, the value every bench uses. The gain is untrimmed and moves
 with the corner (table below), so the same voltage is 500 e⁻ only at typ. The discriminator has
 about 3 mV of hysteresis.
@@ -207,13 +207,11 @@ counts once. The flip phases never overlap outside reset.
 Results
 -------
 
-Every figure below comes from the CI run at commit e740b80 (``.ci/run`` on a clean clone, 60.5 minutes on 8 cores),
-which ended SIGNOFF OPEN for ``signoff/algflip.toml`` with every failure listed in
-``signoff/pending``, and SIGNOFF PASS for ``signoff/csa_core.toml``. The jump, jump_mismatch and
-preset_margin rows come instead from ``signoff sim signoff/algflip.toml jump`` and ``preset`` at
-every corner at commit b863cc1, which added the power-up kick and starts both benches from a 1 µs
-supply ramp with the 100 µs power-up reset. The kick acts only in reset, and the other rows were
-not run again for this table. "Transistors" means every
+Every figure below comes from the CI run at commit d9b6b5b (``.ci/run`` on a clean clone, 59.1
+minutes on 8 cores), which ended SIGNOFF OPEN for ``signoff/algflip.toml`` with every failure
+listed in ``signoff/pending``, and SIGNOFF PASS for ``signoff/csa_core.toml``. The jump and preset
+benches start from a 1 µs supply ramp with the 100 µs power-up reset, and the other benches start
+in reset with the supplies up. "Transistors" means every
 analog block as a schematic with estimated wire loads and the CSA core extracted from its layout.
 The corners are typ (tt, 1.2 V, 27 °C), slow_cold and slow_hot (ss, 1.08 V, 0 and 70 °C, passives
 worst case) and fast_cold (ff, 1.32 V, 0 °C, passives best case). "none" means the bench gave no
@@ -234,23 +232,23 @@ figure at that corner.
    * - enc, e⁻ rms, with the clamp-release term
      - ≤ 80
      - 147.4
-     - 152.0
-     - 169.5
+     - 152.1
+     - 169.6
      - 130.4
      - transistors
      - open
    * - pileup, 20th peak against the first, %
      - ≤ 5
      - 2.63
-     - 3.31
-     - 5.99
-     - 0.18
+     - 3.32
+     - 6.00
+     - 0.17
      - transistors
      - open
    * - jump, mV, first flips after the power-up reset
      - ≤ 2
-     - 0.687
-     - 0.313
+     - 0.690
+     - 0.310
      - 0.270
      - 0.479
      - transistors
@@ -258,7 +256,7 @@ figure at that corner.
    * - jump_mismatch, samples of 20 within 2 mV
      - 20
      - 20
-     - 14
+     - 13
      - 20
      - 20
      - transistors
@@ -266,7 +264,7 @@ figure at that corner.
    * - peaking, µs
      - 0.8 to 1.25
      - 1.006
-     - 1.237
+     - 1.236
      - 1.241
      - 0.805
      - transistors
@@ -322,17 +320,17 @@ figure at that corner.
    * - startup, µs
      - ≤ 20
      - 5.78
-     - 8.22
+     - 8.17
      - 6.87
      - 4.72
      - transistors
      - met
    * - model, shaper peak error, %
      - ≤ 5
-     - 1.09
-     - 1.24
+     - 1.10
+     - 1.21
      - 0.52
-     - 2.70
+     - 2.75
      - model against transistors
      - met
    * - logic_failures
@@ -410,7 +408,7 @@ The rows of the project's own:
      - ≥ 0
      - 25.0
      - 22.7
-     - 24.1
+     - 24.2
      - 4.2
      - transistors
      - met
@@ -419,7 +417,7 @@ The rows of the project's own:
      - 43.5
      - none
      - 54.7
-     - 34.9
+     - 34.8
      - transistors
      - open
    * - train_count, hits of 24
@@ -433,15 +431,15 @@ The rows of the project's own:
    * - train_spread, % rms
      - ≤ 0.5
      - 1.51
-     - 2.45
+     - 2.47
      - 3.24
-     - 1.25
+     - 1.28
      - transistors
      - open
    * - hold_drift, pA/s
      - ≤ 5
-     - 4.06
-     - 1.13
+     - 4.04
+     - 1.10
      - 1.31
      - 15.3
      - transistors
@@ -456,10 +454,10 @@ The rows of the project's own:
      - open
    * - model_tau, ns
      - 285 to 545
-     - 397.5
+     - 397.6
      - 470.2
-     - 481.9
-     - 324.4
+     - 482.0
+     - 324.8
      - block runs
      - met
 
@@ -467,10 +465,8 @@ The gain at ``out`` is 44.1, 41.6, 40.9 and 47.2 µV/e⁻ at typ, slow_cold, slo
 and the idle supply power 0.845, 0.566, 0.735 and 1.014 mW (pulse bench). The drawn core
 (4,150 µm²) is clean in DRC and matches its schematic in LVS, and its own row, core_jump, is met at
 every corner. Each of the four planted faults (the preset mirror's width, a shaper resistor, the
-flip sequence, and a flip line drawn over the input) is caught by its row. At commit b863cc1
-``signoff run signoff/csa_core.toml`` passed again on the new jump bench (core_jump 0.269 to
-0.683 mV, the flip-line fault 9.80 to 14.34 mV), and the preset fault read −74.8 mV at fast_cold
-(``signoff sim`` on a patched copy).
+flip sequence, and a flip line drawn over the input) is caught by its row. The core_jump row reads
+0.269 to 0.685 mV, and 9.80 to 14.34 mV under the flip-line fault.
 
 Noise
 -----
@@ -525,14 +521,14 @@ fast_cold.
      - 107.3
      - 111.9
    * - Clamp release
-     - 104.2
-     - 117.8
-     - 131.2
-     - 66.9
+     - 104.3
+     - 118.0
+     - 131.3
+     - 67.0
    * - ENC
      - 147.4
-     - 152.0
-     - 169.5
+     - 152.1
+     - 169.6
      - 130.4
 
 The shares are summed in quadrature by ``benches/noise_share.py`` from the device list of
@@ -602,10 +598,10 @@ These are open, and each stands in ``signoff/pending`` with its figures and the 
 * The channel is not ready within 50 µs of reset. Every bench waits 300 µs, which is the
   sequencer's ``SETTLE`` count, and you must leave the beam off for that time. After a reset under
   beam the model still misses hits for 0.5 to 1 ms (``doc/records/reset.md``).
-* Pile-up at slow_hot is 5.99% against 5%, and the peak spread of a random train is 1.2 to 3.2%
+* Pile-up at slow_hot is 6.00% against 5%, and the peak spread of a random train is 1.3 to 3.2%
   rms, because the release leaves the shaper a few mV below its rest level.
-* At slow_cold 6 of 20 mismatch samples miss the 2 mV jump (2.80 to 7.92 mV) or have not settled
-  within 300 µs.
+* At slow_cold 7 of 20 mismatch samples miss the 2 mV jump (2.81 to 7.91 mV), have not settled
+  within 300 µs or stop the solver.
 * The power-up reset assumes a supply ramp of at most 10 µs. After a slower ramp the servo's
   preset and the slow references are not in place 100 µs later.
 * The servo's range margin is below 45° in its fast mode at 1 nA, and at slow_cold with 1 nA the

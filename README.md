@@ -21,52 +21,50 @@ discriminator with a threshold pin complete the channel. Every analog block is h
 
 `doc/datasheet.rst` is the user guide for placing the channel, with every row at each corner, the
 noise by block, the sequencer's timing and the known limits. Each figure below comes from the CI run
-at commit e740b80 (`.ci/run` on a clean clone, 60.5 minutes on 8 cores): `signoff/algflip.toml` ended
+at commit d9b6b5b (`.ci/run` on a clean clone, 59.1 minutes on 8 cores): `signoff/algflip.toml` ended
 SIGNOFF OPEN, every failure being listed in `signoff/pending`, and `signoff/csa_core.toml` ended
-SIGNOFF PASS (DRC and LVS clean, core_jump met at every corner). Every bench starts the channel in
-reset and waits 300 µs after the release before its stimulus. The jump, jump_mismatch and
-preset_margin rows come instead from `signoff sim signoff/algflip.toml jump` and `preset` at every
-corner at commit b863cc1, which added the power-up kick and starts both benches from a 1 µs supply
-ramp with the 100 µs power-up reset; the other rows were not run again for this table. Transistor rows simulate every block as
-a schematic with estimated wire loads and the CSA core extracted from its layout. All four planted
-faults were caught.
+SIGNOFF PASS (DRC and LVS clean, core_jump met at every corner). The jump and preset benches start
+from a 1 µs supply ramp with the 100 µs power-up reset, and every other bench starts the channel in
+reset with the supplies up. Each waits 300 µs after the release before its stimulus. Transistor rows
+simulate every block as a schematic with estimated wire loads and the CSA core extracted from its
+layout. All four planted faults were caught.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | count_typical, hits of 30 | 30 | 30 | | | | met |
 | count, hits of 30 | 30 | 30 | 30 | 30 | 30 | met |
 | power, mW | ≤ 1.7 | 0.838 | | | | met |
-| pileup, 20th peak against the first, % | ≤ 5 | 2.63 | 3.31 | 5.99 | 0.18 | open |
-| peaking, µs | 0.8 to 1.25 | 1.006 | 1.237 | 1.241 | 0.805 | met |
-| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 147.4 | 152.0 | 169.5 | 130.4 | open |
-| jump, mV, first flips after the power-up reset | ≤ 2 | 0.687 | 0.313 | 0.270 | 0.479 | met |
-| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 14 | 20 | 20 | open |
+| pileup, 20th peak against the first, % | ≤ 5 | 2.63 | 3.32 | 6.00 | 0.17 | open |
+| peaking, µs | 0.8 to 1.25 | 1.006 | 1.236 | 1.241 | 0.805 | met |
+| enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 147.4 | 152.1 | 169.6 | 130.4 | open |
+| jump, mV, first flips after the power-up reset | ≤ 2 | 0.690 | 0.310 | 0.270 | 0.479 | met |
+| jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 13 | 20 | 20 | open |
 | pm_csa, deg | ≥ 60 | 102.5 | 98.3 | 101.7 | 102.5 | met |
 | pm_servo at 50 pA, deg | ≥ 45 | 73.3 | 56.2 | 66.5 | 77.8 | met |
 | pm_blr, deg | ≥ 45 | 86.6 | 87.2 | 87.2 | 86.4 | met |
 | pm_shaper, deg | ≥ 60 | 67.9 | 72.9 | 68.9 | 66.7 | met |
-| startup, µs | ≤ 20 | 5.78 | 8.22 | 6.87 | 4.72 | met |
-| model, the model's shaper peak against the transistors', % | ≤ 5 | 1.09 | 1.24 | 0.52 | 2.70 | met |
+| startup, µs | ≤ 20 | 5.78 | 8.17 | 6.87 | 4.72 | met |
+| model, the model's shaper peak against the transistors', % | ≤ 5 | 1.10 | 1.21 | 0.52 | 2.75 | met |
 | logic_failures, logic_checks, logic_reset | 0, ≥ 1, 0 | 0, 5,970, 0 | | | | met |
 | flow_violations | 0 | 0 | | | | met |
 | setup and hold slack at the slow corner, ns | ≥ 0 | 1.447, 0.357 | | | | met |
 | setup and hold slack at the fast corner, ns | ≥ 0 | 1.777, 0.122 | | | | met |
 
-At slow_cold 3 of the 20 jump mismatch samples give 2.80 to 7.92 mV and 3 have not settled 300 µs
-after reset; the worst of the other corners is 1.62 mV (typ).
+At slow_cold 3 of the 20 jump mismatch samples give 2.81 to 7.91 mV, 3 have not settled 300 µs
+after reset and 1 stopped with "timestep too small"; the worst of the other corners is 1.62 mV (typ).
 
 The project adds rows of its own in `signoff/algflip.toml`:
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_cold | Status |
 |---|---|---|---|---|---|---|
 | ready, µs from the release of reset | ≤ 50 | no figure | no figure | no figure | no figure | open |
-| preset_margin, out above vth after reset, mV | ≥ 0 | 25.0 | 22.7 | 24.1 | 4.2 | met |
-| pm_servo_range, servo margin over 0 to 1 nA and both modes, deg | ≥ 45 | 43.5 | no figure | 54.7 | 34.9 | open |
+| preset_margin, out above vth after reset, mV | ≥ 0 | 25.0 | 22.7 | 24.2 | 4.2 | met |
+| pm_servo_range, servo margin over 0 to 1 nA and both modes, deg | ≥ 45 | 43.5 | no figure | 54.7 | 34.8 | open |
 | train_count, hits of 24 | 24 | 24 | 24 | 24 | 24 | met |
-| train_spread, peak spread of the random train, % rms | ≤ 0.5 | 1.51 | 2.45 | 3.24 | 1.25 | open |
+| train_spread, peak spread of the random train, % rms | ≤ 0.5 | 1.51 | 2.47 | 3.24 | 1.28 | open |
 | recovery, out back within 1 mV from an empty coupling capacitor, µs | ≤ 5 | no figure | no figure | no figure | no figure | open |
-| hold_drift, drift of the held sink, pA/s | ≤ 5 | 4.06 | 1.13 | 1.31 | 15.3 | open |
-| model_tau, the shaper's τ as the model takes it from block runs, ns | 285 to 545 | 397.5 | 470.2 | 481.9 | 324.4 | met |
+| hold_drift, drift of the held sink, pA/s | ≤ 5 | 4.04 | 1.10 | 1.31 | 15.3 | open |
+| model_tau, the shaper's τ as the model takes it from block runs, ns | 285 to 545 | 397.6 | 470.2 | 482.0 | 324.8 | met |
 
 ngspice has no periodic noise analysis, so the ENC is an estimate from `.noise` of the held counting
 state, with the control lines static, to which the pulse bench adds the noise that the clamp release
@@ -79,7 +77,7 @@ samples.
 | in | analog in | strip electrode, collects holes |
 | out | analog out | shaper output after the base-line restorer, pulses go from `vref` towards vss, drives an external 0.5 pF peak detector |
 | vref | analog out | the baseline `vbl`, reference for the threshold DAC |
-| vth | analog in | discriminator threshold, `vref` − 22.1 mV, the same voltage at every corner: 500 e⁻ at the typical 44.1 µV/e⁻ of the ready channel (pulse bench at typ, CI run at commit e740b80) |
+| vth | analog in | discriminator threshold, `vref` − 22.1 mV, the same voltage at every corner: 500 e⁻ at the typical 44.1 µV/e⁻ of the ready channel (pulse bench at typ, CI run at commit d9b6b5b) |
 | hit | digital out | one clock-long pulse for each counted hit |
 | clk | digital in | 40 MHz sequencer clock |
 | rst_n | digital in | asynchronous reset, active low; at power-up hold it low while the supplies ramp (within 10 µs) and for at least 100 µs after they are up, so that the power-up kick ends and `vrf` and the servo's and restorer's mirrors reach their levels; any later reset at least 6 µs, for the servo's preset; forces every control line to its reset level (both flip phases on, clamp, holds, settle), shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; released through a two-stage synchroniser, after which `settle` stays high for 1,200 clock cycles (30 µs: servo fast mode, `out` tied to `vref` through 1 MΩ, discriminator output held low) and no hit is reported for 12,000 cycles (300 µs), while each `disc` edge is still sequenced with the servo held only through its sequence; settle with the beam off |
