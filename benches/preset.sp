@@ -3,20 +3,21 @@ algflip preset: the shaper after a power-up reset, from the servo's preset
 .include ../circuits/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* shortest power-up reset, from the supplies' start
-* The preset itself comes within 2 mV of its level 2.9 to 5.5 us after the supplies start, and
-* the slow references within 100 us.
-.param reset_time=101u
-.csparam reset_end={reset_time}
+* shortest power-up reset, as in the jump bench
+* rst_n rises 100 us after the 1 us ramp. The preset itself comes within 2 mV of its level 2.9 to
+* 5.5 us after the supplies start, and the slow references within 100 us.
+.param tramp=1u reset_time=100u
+.param trelease={tramp+reset_time}
+.csparam reset_end={trelease}
 
 * supplies ramped from zero, so the servo capacitor starts at 0 V
-Vvdd vdd 0 pwl(0 0 1u {vdd})
-Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 
 * strip, no hits
 xstrip in 0 strip
 
-* channel in reset until reset_time, then idle with phase p1 on and the servo counting
+* channel in reset until trelease, then idle with phase p1 on and the servo counting
 * The reset pin alone sets every line to its reset level.
 xdut in out vref vth disc ctl_p1_b ctl_p2 ctl_clamp ctl_hold ctl_servo_hold ctl_settle ctl_rst_n vdd dvdd 0 channel_core
 Rp1 0 ctl_p1_b 1k
@@ -25,7 +26,7 @@ Rclamp 0 ctl_clamp 1k
 Rhold 0 ctl_hold 1k
 Rservo 0 ctl_servo_hold 1k
 Rsettle 0 ctl_settle 1k
-Vrst rst_src 0 pwl(0 0 {reset_time} 0 {reset_time+2n} {dvdd})
+Vrst rst_src 0 pwl(0 0 {trelease} 0 {trelease+2n} {dvdd})
 Rrst rst_src ctl_rst_n 1k
 
 * threshold DAC, vref - 22.1 mV, 500 e- at the typical 44.2 uV/e- of the ready channel
