@@ -144,8 +144,8 @@ preset is in place, at every corner (transients of the channel from a 1 µs ramp
 of the slow references" in ``doc/design_notes.rst``). The kick needs a fast ramp. A 10 µs ramp was
 run at slow_cold and fast_cold only, where each node came within 4.8 mV, and after a 100 µs ramp
 the servo's preset was still 95 mV short. Only a ramp starts the kick, so a later reset needs just
-the 6 µs that the preset takes from an empty capacitor (run at slow_cold and typ, as the design
-notes say).
+the 6 µs that the preset takes from an empty capacitor (scratch runs at slow_cold and typ in the
+design notes).
 
 In reset both flip phases are on, which ties ``csa_out`` to ``in``, the restorer's coupling
 capacitor is shorted and the amplifier's bias filters are bypassed.
@@ -602,8 +602,8 @@ These are open, and each stands in ``signoff/pending`` with its figures and the 
   rms, because the release leaves the shaper a few mV below its rest level.
 * At slow_cold 7 of 20 mismatch samples miss the 2 mV jump (2.81 to 7.91 mV), have not settled
   within 300 µs or stop the solver.
-* The power-up reset assumes a supply ramp of at most 10 µs. After a slower ramp the servo's
-  preset and the slow references are not in place 100 µs later.
+* The power-up reset assumes a supply ramp of at most 10 µs. After a 100 µs ramp at slow_cold the
+  servo's preset was still 95 mV short 100 µs later, and ramps between 10 and 100 µs were not run.
 * The servo's range margin is below 45° in its fast mode at 1 nA, and at slow_cold with 1 nA the
   servo loses the sink.
 * The held sink drifts 15.3 pA/s at fast_cold against 5 pA/s.
