@@ -261,7 +261,7 @@ figure at that corner.
      - 20
      - transistors
      - open
-   * - peaking, µs
+   * - peaking, µs, from the start of the hit's charge to the peak of ``out``
      - 0.8 to 1.25
      - 1.006
      - 1.236

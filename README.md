@@ -35,7 +35,7 @@ layout. All four planted faults were caught.
 | count, hits of 30 | 30 | 30 | 30 | 30 | 30 | met |
 | power, mW | ≤ 1.7 | 0.838 | | | | met |
 | pileup, 20th peak against the first, % | ≤ 5 | 2.63 | 3.32 | 6.00 | 0.17 | open |
-| peaking, µs | 0.8 to 1.25 | 1.006 | 1.236 | 1.241 | 0.805 | met |
+| peaking, µs, from the start of the hit's charge to the peak of `out` | 0.8 to 1.25 | 1.006 | 1.236 | 1.241 | 0.805 | met |
 | enc, e⁻ rms (estimate from .noise, with the clamp-release term) | ≤ 80 | 147.4 | 152.1 | 169.6 | 130.4 | open |
 | jump, mV, first flips after the power-up reset | ≤ 2 | 0.690 | 0.310 | 0.270 | 0.479 | met |
 | jump_mismatch, samples of 20 that meet it | ≤ 2 mV | 20 | 13 | 20 | 20 | open |
