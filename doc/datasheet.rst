@@ -598,8 +598,9 @@ These are open, and each stands in ``signoff/pending`` with its figures and the 
 * The channel is not ready within 50 µs of reset. Every bench waits 300 µs, which is the
   sequencer's ``SETTLE`` count, and you must leave the beam off for that time. After a reset under
   beam the model still misses hits for 0.5 to 1 ms (``doc/records/reset.md``).
-* Pile-up at slow_hot is 6.00% against 5%, and the peak spread of a random train is 1.3 to 3.2%
-  rms, because the release leaves the shaper a few mV below its rest level.
+* Pile-up is above 5% at slow_hot (6.00%), and also at ss, 1.32 V, 0 °C, which the sign-off
+  corners do not include and no bench here runs. The peak spread of a random train is 1.3 to 3.2%
+  rms. Both come from the release, which leaves the shaper a few mV below its rest level.
 * At slow_cold 7 of 20 mismatch samples miss the 2 mV jump (2.81 to 7.91 mV), have not settled
   within 300 µs or stop the solver.
 * The power-up reset assumes a supply ramp of at most 10 µs. After a 100 µs ramp at slow_cold the
