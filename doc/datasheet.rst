@@ -68,7 +68,8 @@ Pins
      - the baseline ``vbl``, the reference for your threshold DAC
    * - vth
      - analog in
-     - discriminator threshold, below ``vref``
+     - discriminator threshold, below ``vref``; it holds once ``out`` has settled on ``vref``
+       (Setting the threshold)
    * - hit
      - digital out
      - one clock-long pulse for each counted hit
@@ -152,7 +153,8 @@ capacitor is shorted and the amplifier's bias filters are bypassed.
 The sequencer releases its flops through a two-stage synchroniser. It then keeps ``settle`` high
 for 1,200 clock cycles (30 µs), during which the servo runs in its fast mode, ``out`` is tied to
 ``vref`` through 1 MΩ and the discriminator output is held low. It reports no hit for 12,000 cycles
-(300 µs). Let the channel settle with the beam off.
+(300 µs). Let the channel settle with the beam off, until ``out`` has settled on ``vref``, which
+takes longer than those 300 µs.
 
 Setting the threshold
 ---------------------
@@ -160,8 +162,9 @@ Setting the threshold
 Set ``vth`` from ``vref`` with your DAC. The channel's gain at typ is 44.1 µV/e⁻ at ``out`` (pulse
 bench on transistors with the extracted core, CI run at commit d9b6b5b), so the
 500 e⁻ threshold is ``vref`` − 22.1 mV, the value every bench uses. The gain is untrimmed and moves
-with the corner (table below), so the same voltage is 500 e⁻ only at typ. The discriminator has
-about 3 mV of hysteresis.
+with the corner (table below), so the same voltage is 500 e⁻ only at typ. The threshold holds only
+once ``out`` has settled on ``vref``, which takes longer than the 300 µs settle count; until then
+it is higher at typ and lower at the slow corners. The discriminator has about 3 mV of hysteresis.
 
 Sequencer timing
 ----------------
@@ -596,8 +599,9 @@ These are open, and each stands in ``signoff/pending`` with its figures and the 
   kit's gate current and flicker noise, and the clamp-release term stays above 50 e⁻ after three
   recorded attempts.
 * The channel is not ready within 50 µs of reset. Every bench waits 300 µs, which is the
-  sequencer's ``SETTLE`` count, and you must leave the beam off for that time. After a reset under
-  beam the model still misses hits for 0.5 to 1 ms (``doc/records/reset.md``).
+  sequencer's ``SETTLE`` count, but ``out`` settles on ``vref`` later than that. Leave the beam
+  off, or discard the counts, until ``out`` has settled on ``vref``. After a reset under beam the
+  model still misses hits for 0.5 to 1 ms (``doc/records/reset.md``).
 * Pile-up is above 5% at slow_hot (6.00%), and also at ss, 1.32 V, 0 °C, which the sign-off
   corners do not include and no bench here runs. The peak spread of a random train is 1.3 to 3.2%
   rms. Both come from the release, which leaves the shaper a few mV below its rest level.
@@ -609,5 +613,5 @@ These are open, and each stands in ``signoff/pending`` with its figures and the 
   servo loses the sink.
 * The held sink drifts 15.3 pA/s at fast_cold against 5 pA/s.
 * The gain is untrimmed (40.9 to 47.2 µV/e⁻), so a fixed ``vth`` is 470 to 540 e⁻ over the
-  corners.
+  corners once ``out`` has settled on ``vref``.
 * Selectable peaking times of 0.5 and 1.5 µs are not built.

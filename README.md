@@ -77,10 +77,10 @@ samples.
 | in | analog in | strip electrode, collects holes |
 | out | analog out | shaper output after the base-line restorer, pulses go from `vref` towards vss, drives an external 0.5 pF peak detector |
 | vref | analog out | the baseline `vbl`, reference for the threshold DAC |
-| vth | analog in | discriminator threshold, `vref` − 22.1 mV, the same voltage at every corner: 500 e⁻ at the typical 44.1 µV/e⁻ of the ready channel (pulse bench at typ, CI run at commit d9b6b5b) |
+| vth | analog in | discriminator threshold, `vref` − 22.1 mV, the same voltage at every corner: 500 e⁻ at the typical 44.1 µV/e⁻ (pulse bench at typ, CI run at commit d9b6b5b) once `out` has settled on `vref`, which takes longer than the 300 µs settle count; until then the threshold is higher at typ and lower at the slow corners |
 | hit | digital out | one clock-long pulse for each counted hit |
 | clk | digital in | 40 MHz sequencer clock |
-| rst_n | digital in | asynchronous reset, active low; at power-up hold it low while the supplies ramp (within 10 µs) and for at least 100 µs after they are up, so that the power-up kick ends and `vrf` and the servo's and restorer's mirrors reach their levels; any later reset at least 6 µs, for the servo's preset; forces every control line to its reset level (both flip phases on, clamp, holds, settle), shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; released through a two-stage synchroniser, after which `settle` stays high for 1,200 clock cycles (30 µs: servo fast mode, `out` tied to `vref` through 1 MΩ, discriminator output held low) and no hit is reported for 12,000 cycles (300 µs), while each `disc` edge is still sequenced with the servo held only through its sequence; settle with the beam off |
+| rst_n | digital in | asynchronous reset, active low; at power-up hold it low while the supplies ramp (within 10 µs) and for at least 100 µs after they are up, so that the power-up kick ends and `vrf` and the servo's and restorer's mirrors reach their levels; any later reset at least 6 µs, for the servo's preset; forces every control line to its reset level (both flip phases on, clamp, holds, settle), shorts the restorer's coupling capacitor and bypasses the CSA's bias filters; released through a two-stage synchroniser, after which `settle` stays high for 1,200 clock cycles (30 µs: servo fast mode, `out` tied to `vref` through 1 MΩ, discriminator output held low) and no hit is reported for 12,000 cycles (300 µs), while each `disc` edge is still sequenced with the servo held only through its sequence; settle with the beam off until `out` has settled on `vref`, which takes longer than those 300 µs |
 | vdd | supply | analog, 1.08 to 1.32 V |
 | dvdd | supply | sequencer and control-line drivers, at the same voltage as vdd |
 | vss | supply | ground and substrate |
